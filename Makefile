@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CELLS := lna_core lna_passive lna_match lna_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise sparam tone pulse
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all deps netlists typical check test signoff clean
+
+all: deps netlists typical
+
+deps:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in xschem ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@mkdir -p $(HOME)/.xschem
+
+netlists: $(NETLISTS)
+
+# xschem finds the project's own symbols only from the schematic's folder
+build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
+
+typical: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt || exit 1; done
+
+check: deps netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

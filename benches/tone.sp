@@ -1,0 +1,57 @@
+LNA start-up from a supply ramp and a 6.5 GHz tone
+.include spice/lna.spice
+.options method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE RAMP TOGETHER OVER 100 NS
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Iref vdd iref pwl(0 0 100n 10u)
+Rref vdd iref 1meg
+Cref iref 0 50f
+
+* -40 DBM AVAILABLE AT 6.5 GHZ FROM 400 NS, 6.325 MV EMF
+Vs emf 0 dc 0 sin(0 6.325m 6.5g 400n)
+Rs emf rfin 50
+xlna rfin out iref vdd 0 lna
+
+* MIXER INPUT
+Cmix out 0 100f
+Rmix out 0 2k
+
+.control
+set num_threads=1
+save v(out) i(vdd) v(vdd) @n.xlna.xcore.xm1.nsg13_lv_nmos[ids] @n.xlna.xcore.xm2.nsg13_lv_nmos[ids] @n.xlna.xcore.xm3.nsg13_lv_nmos[ids] @n.xlna.xbuffer.xmb.nsg13_lv_nmos[ids]
+tran 2p 420n 0 20p
+
+* idle window before the tone
+meas tran supply_current avg i(vdd) from=350n to=400n
+meas tran supply_voltage avg v(vdd) from=350n to=400n
+let power_mw = -supply_current*supply_voltage*1e3
+meas tran id_m1 avg @n.xlna.xcore.xm1.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran id_m2 avg @n.xlna.xcore.xm2.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran id_m3 avg @n.xlna.xcore.xm3.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran id_mb avg @n.xlna.xbuffer.xmb.nsg13_lv_nmos[ids] from=350n to=400n
+
+echo "power_mw = $&power_mw"
+let id_m1_ma = id_m1*1e3
+echo "id_m1_ma = $&id_m1_ma"
+let id_m2_ma = id_m2*1e3
+echo "id_m2_ma = $&id_m2_ma"
+let id_m3_ma = id_m3*1e3
+echo "id_m3_ma = $&id_m3_ma"
+let id_mb_ma = id_mb*1e3
+echo "id_mb_ma = $&id_mb_ma"
+
+* tone amplitude over 65 whole periods, 410 to 420 ns
+linearize v(out)
+let first = 410n/2p
+let last = 420n/2p - 1
+let window = v(out)[first,last]
+let phase = 2*pi*6.5g*time[first,last]
+let in_phase = 2*mean(window*cos(phase))
+let quadrature = 2*mean(window*sin(phase))
+let amplitude = sqrt(in_phase^2 + quadrature^2)
+let gain_db = db(amplitude/(6.325m/2))
+
+echo "gain_db = $&gain_db"
+.endc
+.end

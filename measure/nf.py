@@ -1,0 +1,63 @@
+"""Noise figure against a 290 K source from an ngspice .noise table.
+
+Usage: nf.py [TABLE]   (default: $SIGNOFF_DIR/noise.dat)
+The source resistor is noiseless in the deck, so inoise_spectrum holds the
+circuit's own noise referred to the source EMF. The 290 K source noise
+4 k T0 Rs is added here.
+"""
+
+import math
+import os
+import sys
+
+from wrdata import TableError, read_table, real_column
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RS = 50.0
+BAND_LOW, BAND_HIGH = 3.1e9, 10.6e9
+
+
+def noise_figure_db(inoise):
+    source = 4 * BOLTZMANN * T0 * RS
+    return 10 * math.log10(1 + inoise ** 2 / source)
+
+
+def band_figures(path):
+    header, values = read_table(path)
+    frequency = [row[0] for row in values]
+    inoise = real_column(header, values, "inoise_spectrum", path)
+    band = [(f, noise_figure_db(v)) for f, v in zip(frequency, inoise) if BAND_LOW * 0.999 <= f <= BAND_HIGH * 1.001]
+    if not band:
+        raise TableError(f"{path}: no point between 3.1 and 10.6 GHz")
+    if band[0][0] > BAND_LOW * 1.001 or band[-1][0] < BAND_HIGH * 0.999:
+        raise TableError(f"{path}: the sweep does not reach both band edges")
+    worst_frequency, worst_nf = max(band, key=lambda point: point[1])
+    return {
+        "nf_max_db": worst_nf,
+        "nf_max_freq_ghz": worst_frequency / 1e9,
+        "nf_low_edge_db": band[0][1],
+        "nf_high_edge_db": band[-1][1],
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.dat")
+    else:
+        print("nf: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = band_figures(path)
+    except TableError as error:
+        print(f"nf: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -20 0 0 0 {name=p1 lab=gb}
+C {opin.sym} 900 -30 0 0 {name=p2 lab=out}
+C {iopin.sym} 300 -30 0 0 {name=p3 lab=vdd}
+C {iopin.sym} 20 30 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mb l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=drain}
+C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
+T {80 fingers of 2 um at the
+replica density of 20.8 uA/um
+(3.33 mA, gm near 33 mS)} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rb w=10e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 30 0 0 {name=l3 lab=drain}
+T {120 ohm brings the gain at
+3.1 GHz up to 8 dB, because
+100 ohm left it near 7 dB.
+10 um wide for 0.33 mA per um.} 240 70 0 0 0.2 0.2 {}
+C {coil.sym} 600 0 0 0 {name=Lpk l=1.4n}
+C {lab_pin.sym} 600 -30 0 0 {name=l4 lab=drain}
+C {lab_pin.sym} 600 30 0 0 {name=l5 lab=peak}
+T {1.4 nH splits the drain and
+mixer capacitance. The band
+stays within 0.4 dB, and the
+peak is under 1 dB.} 540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Co model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 30 0 0 {name=l6 lab=peak}
+T {1.36 pF, over ten times the
+100 fF mixer input} 840 70 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
