@@ -1,5 +1,4 @@
-* Noise sweep shared by the noise bench and its known-answer case
-* The deck names its source EMF vs and its output node out.
+* The including deck names its source EMF vs and its output node out.
 .control
 set num_threads=1
 noise v(out) vs lin 76 3.1g 10.6g

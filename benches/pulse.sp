@@ -10,8 +10,9 @@ Cref iref 0 50f
 
 * CHANNEL 5 PULSE
 * Gaussian envelope on a 6489.6 MHz carrier, sigma 0.967 ns, so the
-* spectrum is 499 MHz wide at -10 dB. 10 mV peak EMF, centred at 410 ns.
-Bpulse emf 0 v = 10m*exp(-0.5*((time-410n)/0.967n)^2)*cos(2*pi*6489.6meg*(time-410n))
+* spectrum is 499 MHz wide at -10 dB. 10 mV peak EMF, centred at 810 ns
+* after the bias has settled.
+Bpulse emf 0 v = 10m*exp(-0.5*((time-810n)/0.967n)^2)*cos(2*pi*6489.6meg*(time-810n))
 Rs emf rfin 50
 xlna rfin out iref vdd 0 lna
 
@@ -22,11 +23,11 @@ Rmix out 0 2k
 .control
 set num_threads=1
 save v(out) v(emf)
-tran 2p 425n 0 20p
-meas tran emf_peak max v(emf) from=400n to=425n
-meas tran out_baseline avg v(out) from=390n to=400n
+tran 2p 825n 0 20p
+meas tran emf_peak max v(emf) from=800n to=825n
+meas tran out_baseline avg v(out) from=790n to=800n
 let out_swing = abs(v(out) - out_baseline)
-meas tran out_peak max out_swing from=400n to=425n
+meas tran out_peak max out_swing from=800n to=825n
 let gain_db = db(out_peak/(emf_peak/2))
 echo "gain_db = $&gain_db"
 let out_peak_mv = out_peak*1e3

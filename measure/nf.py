@@ -1,11 +1,3 @@
-"""Noise figure against a 290 K source from an ngspice .noise table.
-
-Usage: nf.py [TABLE]   (default: $SIGNOFF_DIR/noise.dat)
-The source resistor is noiseless in the deck, so inoise_spectrum holds the
-circuit's own noise referred to the source EMF. The 290 K source noise
-4 k T0 Rs is added here.
-"""
-
 import math
 import os
 import sys
@@ -18,6 +10,7 @@ RS = 50.0
 BAND_LOW, BAND_HIGH = 3.1e9, 10.6e9
 
 
+# The deck's source resistor is noiseless, so the 290 K source noise is added here
 def noise_figure_db(inoise):
     source = 4 * BOLTZMANN * T0 * RS
     return 10 * math.log10(1 + inoise ** 2 / source)

@@ -1,9 +1,3 @@
-"""Rollett stability factor k and |delta| from an ngspice S-parameter table.
-
-Usage: rollett.py [TABLE]   (default: $SIGNOFF_DIR/sparam.dat)
-Prints k_min, delta_max and the frequencies where they occur.
-"""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Reader for ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
-
 import math
 
 

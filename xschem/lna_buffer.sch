@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=drain}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 T {80 fingers of 2 um at the
 replica density of 20.8 uA/um
-(3.33 mA, gm near 33 mS)} -60 70 0 0 0.2 0.2 {}
+(3.2 mA, gm near 32 mS)} -60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rb w=10e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 30 0 0 {name=l3 lab=drain}
 T {120 ohm brings the gain at

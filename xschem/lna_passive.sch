@@ -19,14 +19,14 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4e-6 l=2.8e-6 model=rppd body=vss spic
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=peak}
 T {R1 200 ohm: gm3 R1 = gm2 Rs with gm3 = gm2/4, 4 um wide for 2 mA} 20 50 0 0 0.2 0.2 {}
-C {coil.sym} 260 0 0 0 {name=Lp l=1.3n}
+C {coil.sym} 260 0 0 0 {name=Lp l=2.0n}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=peak}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=dcg}
-T {Lp: shunt peaking of R1 against the dcg capacitance} 280 50 0 0 0.2 0.2 {}
+T {Lp 2 nH: peaks R1 against about 0.19 pF at dcg} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RL w=10e-6 l=1.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=sum}
-T {R_L 55 ohm: 0.28 V drop at 5 mA, 10 um wide} 540 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=load}
+T {R_L 55 ohm: 0.29 V drop at 5.2 mA, 10 um wide} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=Cc2 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=src}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=g2}
@@ -55,3 +55,7 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=Rfb w=0.5e-6 l=9.46e-6 model=rppd body
 C {lab_pin.sym} 1040 230 0 0 {name=l19 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1040 290 0 0 {name=l20 sig_type=std_logic lab=gb}
 T {5 kohm feed} 1060 310 0 0 0.2 0.2 {}
+C {coil.sym} 1300 0 0 0 {name=Lpl l=1.5n}
+C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=load}
+C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=sum}
+T {Lpl 1.5 nH: peaks R_L against the buffer's Miller input at sum} 1320 50 0 0 0.2 0.2 {}

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation.
+Each finding below is kept with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+A run that is still to come says so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The source resistor was held at 290 K with ``temp=16.85``, which ngspice reads as an offset from 27 C, so the source sat at 317 K and a true 5.78 dB at slow_hot read 5.50 dB.
+     - serious
+     - The source resistor is noiseless and the deck adds 4kT0Rs|H|^2 with T0 = 290 K.
+     - tests/test_noise_figure.py runs the noise method on a matched 6 dB pad at 85, 27 and -40 C (6.73, 6.13 and 5.33 dB within 0.05 dB).
+   * - R2
+     - R1 of 200 ohm with the dcg capacitance puts a pole inside the band, and at slow_hot the noise figure reaches 5.6 to 6.3 dB.
+     - serious
+     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.67 at -51 degrees (still open).
+     - The ac bench prints the dcg response at 10.6 GHz, and the noise bench runs at slow_hot.
+   * - R3
+     - Coupling capacitors of 0.8 pF divide the signal at the M2 and M3 gates (D2 0.67 to 0.85) and break the cancellation ratio.
+     - serious
+     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.90 and D3 0.92 at tt.
+     - The ac bench prints D2 and D3. The model_gain row comes with the model.
+   * - R4
+     - The input T's loss was added to the core's noise, not cascaded, so an L_T of 1.2 moved slow_hot from 5.06 to 5.57 dB.
+     - serious
+     - The budget cascades the T. The T came out at a loss of 1.16, not 1.08, because the S11 row does not allow the lower-loss T (see the design notes).
+     - The ac bench prints the T's loss at both band edges. The noise bench includes the T.
+   * - R5
+     - The first slow corner paired ss with high-resistance passives and was not the corner of lowest gain.
+     - serious
+     - The locked corners pair slow_hot with bcs passives and fast_cold with wcs passives.
+     - signoff run at the four locked corners. The other pairings (``make crossings``) and the transistor two-tone at fast_cold (``make linearity``) are runs still to come.
+   * - R6
+     - R_L of 60 to 100 ohm broke the 0.35 V drop limit, and the buffer's noise term was 0.18 to 0.8, not 0.05.
+     - serious
+     - R_L is 55 ohm (0.29 V drop at tt) and the buffer runs 3.2 mA into 121 ohm.
+     - The noise bench at slow_hot and the power row.
+   * - R7
+     - A 25 % slip in M3's finger count can't be sure to fail a row, so it is a poor planted fault.
+     - serious
+     - The planted circuit fault is a wiring slip, Cc3 taken from src instead of dcg, aimed at the nf row. The finger-count slip is a known miss.
+     - The fault entry is still to come and stands in signoff/pending.
+   * - R8
+     - Small separate replicas gave 7 to 12 % current sigma and about 14 % sigma on the M2/M3 ratio.
+     - serious
+     - M2 and M3 share one replica, and each replica has at least 0.6 um^2 of gate (1.6 to 2.1 um^2, 230 to 290 uA).
+     - The gain_mismatch and nf_mismatch rows, ten samples at slow_hot.
+   * - R9
+     - A replica's drain can't follow its RF device's drain without an amplifier, which would bring a loop.
+     - serious
+     - Diode replicas on wide-swing cascode PMOS mirrors, with no loop. The V_DS error is accepted and bounded.
+     - The tone bench prints the drain currents of M1, M2, M3 and Mb at every corner.
+   * - R10
+     - M1's 2 mA returns through the coils' 4 to 12 ohm, so M1 runs 5 to 19 % below its replica ratio.
+     - minor
+     - M1's replica carries eight times the 4.7 ohm coil resistance in its source.
+     - The tone bench prints M1's current (2.05 mA at tt).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The gain, s11 and stability rows run only on the schematic core with estimated wires. Extra drawn capacitance at src could take worst-corner S11 from -8 to -6.5 dB while CI stays green.
+     - serious
+     - The lna_core configuration will carry the gain, s11, stability_k and stability_delta rows on the extracted core at all four corners, with the same benches and limits.
+     - Comes with the drawn core, and stands in signoff/pending until then.
+   * - S2
+     - The model's buffer is b1 v + b3 v^3, so the second-order product of M2 and M3 (0.4 GHz for tones at 7.4 and 7.8 GHz) cannot mix in the buffer into IM3, and the model's IIP3 reads high.
+     - serious
+     - The model's buffer carries a b2 v^2 term from the same DC sweep, and the model bench fails when its IIP3 exceeds the transistor two-tone result at tt by more than 1 dB.
+     - Comes with the model, and stands in signoff/pending until then.
