@@ -25,17 +25,17 @@ Review of the plan
    * - R2
      - R1 of 200 ohm with the dcg capacitance puts a pole inside the band, and at slow_hot the noise figure reaches 5.6 to 6.3 dB.
      - serious
-     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.67 at -51 degrees (still open).
+     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.63 at -53 degrees at tt (still open).
      - The ac bench prints the dcg response at 10.6 GHz, and the noise bench runs at slow_hot.
    * - R3
      - Coupling capacitors of 0.8 pF divide the signal at the M2 and M3 gates (D2 0.67 to 0.85) and break the cancellation ratio.
      - serious
-     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.90 and D3 0.92 at tt.
+     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.88 and D3 0.91 at tt.
      - The ac bench prints D2 and D3. The model_gain row comes with the model.
    * - R4
      - The input T's loss was added to the core's noise, not cascaded, so an L_T of 1.2 moved slow_hot from 5.06 to 5.57 dB.
      - serious
-     - The budget cascades the T. The T came out at a loss of 1.16, not 1.08, because the S11 row does not allow the lower-loss T (see the design notes).
+     - The budget cascades the T. The T came out at a loss of 1.15, not 1.08, because the S11 row does not allow the lower-loss T (see the design notes).
      - The ac bench prints the T's loss at both band edges. The noise bench includes the T.
    * - R5
      - The first slow corner paired ss with high-resistance passives and was not the corner of lowest gain.
@@ -45,7 +45,7 @@ Review of the plan
    * - R6
      - R_L of 60 to 100 ohm broke the 0.35 V drop limit, and the buffer's noise term was 0.18 to 0.8, not 0.05.
      - serious
-     - R_L is 55 ohm (0.29 V drop at tt) and the buffer runs 3.2 mA into 121 ohm.
+     - The buffer runs 3.2 mA into 121 ohm. R_L is 45 ohm, with a 0.36 V drop at tt, since M2 and M3 were raised to 7.5 mA for noise (see the design notes).
      - The noise bench at slow_hot and the power row.
    * - R7
      - A 25 % slip in M3's finger count can't be sure to fail a row, so it is a poor planted fault.
@@ -55,7 +55,7 @@ Review of the plan
    * - R8
      - Small separate replicas gave 7 to 12 % current sigma and about 14 % sigma on the M2/M3 ratio.
      - serious
-     - M2 and M3 share one replica, and each replica has at least 0.6 um^2 of gate (1.6 to 2.1 um^2, 230 to 290 uA).
+     - M2 and M3 share one replica, and each replica has at least 0.6 um^2 of gate (1.3 to 2.1 um^2, 230 to 290 uA).
      - The gain_mismatch and nf_mismatch rows, ten samples at slow_hot.
    * - R9
      - A replica's drain can't follow its RF device's drain without an amplifier, which would bring a loop.

@@ -108,7 +108,7 @@ C {lab_pin.sym} 1280 180 0 0 {name=l59 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1320 180 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {cascode, same fingers as MP8} 1390 160 0 0 0.25 0.25 {}
 T {REPLICAS} 600 400 0 0 0.4 0.4 {}
-T {The RF devices run 10 to 18 % above the plain ratio at tt, because their drains sit 0.2 to 0.3 V above the diodes. The PMOS units are trimmed for it.} 600 440 0 0 0.2 0.2 {}
+T {The RF devices run about 10 % above the plain ratio at tt, because their drains sit 0.2 to 0.3 V above the diodes. The PMOS units are trimmed for it.} 600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=MR1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l61 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 590 0 1 {name=l62 sig_type=std_logic lab=deg}
@@ -119,12 +119,12 @@ C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R1 w=20e-6 l=2.62e-6 model=rppd body=vs
 C {lab_pin.sym} 600 670 0 1 {name=l65 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 600 730 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {37.6 ohm, 8 x the 4.7 ohm DC path of Lsh and L2} 690 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=MR2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=MR2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 1 {name=l67 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 590 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 560 0 0 {name=l69 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 560 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {shared by M2 and M3, 1/12 of M2, 2.1 um2} 1390 540 0 0 0.25 0.25 {}
+T {shared by M2 and M3, 1/19.2 of M2, 1.3 um2} 1390 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MR3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 1 {name=l71 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1320 730 0 1 {name=l72 sig_type=std_logic lab=vss}
@@ -143,10 +143,10 @@ C {lab_pin.sym} 2020 -270 0 1 {name=l79 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2020 -210 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 -240 0 0 {name=l81 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 2020 -240 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {senses src through Cc2, 4.0 mA} 2090 -260 0 0 0.25 0.25 {}
+T {senses src through Cc2, 6.0 mA for its noise} 2090 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -60 0 0 {name=M3 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -90 0 1 {name=l83 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2020 -30 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 -60 0 0 {name=l85 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2020 -60 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {senses dcg through Cc3, 1.0 mA, same L and density as M2} 2090 -80 0 0 0.25 0.25 {}
+T {senses dcg through Cc3, 1.5 mA, same L and density as M2} 2090 -80 0 0 0.25 0.25 {}

@@ -14,10 +14,10 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 T {Stands for the pad's 150 fF
 (9.95 um square). Not drawn.} -40 50 0 0 0.2 0.2 {}
 
-C {coil.sym} 200 0 0 0 {name=L1 l=0.5n}
+C {coil.sym} 200 0 0 0 {name=L1 l=0.4n}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=rfin}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=tap}
-T {Set with Lsh for S11 at 10.6 GHz} 160 50 0 0 0.2 0.2 {}
+T {Lowest noise at 10.6 GHz with S11 under -10 dB} 160 50 0 0 0.2 0.2 {}
 
 C {coil.sym} 400 0 0 0 {name=Lsh l=2.5n}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=tap}

@@ -23,10 +23,10 @@ C {coil.sym} 260 0 0 0 {name=Lp l=2.0n}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=peak}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=dcg}
 T {Lp 2 nH: peaks R1 against about 0.19 pF at dcg} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RL w=10e-6 l=1.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RL w=10e-6 l=1.462e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=load}
-T {R_L 55 ohm: 0.29 V drop at 5.2 mA, 10 um wide} 540 50 0 0 0.2 0.2 {}
+T {R_L 45 ohm: 0.36 V drop at 7.5 mA, 10 um wide} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=Cc2 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=src}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=g2}

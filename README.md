@@ -31,21 +31,22 @@ The corners are those of the specification's limits: tt (1.2 V, 27 C), slow_hot 
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | at least 10 | 13.1 | 11.9 | 12.7 | 14.2 | met |
-| S11, highest in band (dB) | at most -7 | -11.8 | -12.2 | -11.1 | -11.2 | met |
-| noise figure, highest in band (dB) | at most 5.5 | 5.94 | 6.82 | 5.21 | 4.90 | missed at tt and slow_hot |
-| noise figure, ten mismatch samples (dB) | at most 5.5 | | 6.74 to 6.96 | | | missed |
-| gain, ten mismatch samples (dB) | at least 10 | | 11.5 to 12.1 | | | met |
-| Rollett k, lowest 0.1 to 30 GHz | above 1 | 13.2 | 14.6 | 13.3 | 11.9 | met |
-| \|delta\|, highest 0.1 to 30 GHz | below 1 | 0.771 | 0.771 | 0.772 | 0.770 | met |
-| power (mW) | at most 18 at tt | 13.5 | 11.4 | 10.9 | 15.6 | met |
-| tone gain from a supply ramp (dB) | at least 10 | 16.9 | 15.5 | 16.7 | 18.1 | met |
-| UWB pulse gain from a supply ramp (dB) | at least 10 at tt | 17.1 | | | | met |
+| gain, lowest in band (dB) | at least 10 | 14.8 | 13.5 | 14.4 | 15.9 | met |
+| S11, highest in band (dB) | at most -7 | -10.3 | -10.9 | -10.2 | -9.7 | met |
+| noise figure, highest in band (dB) | at most 5.5 | 5.04 | 5.89 | 4.37 | 4.10 | missed at slow_hot |
+| noise figure, ten mismatch samples (dB) | at most 5.5 | | 5.80 to 5.96 | | | missed |
+| gain, ten mismatch samples (dB) | at least 10 | | 13.2 to 13.7 | | | met |
+| Rollett k, lowest 0.1 to 30 GHz | above 1 | 11.0 | 12.2 | 11.2 | 10.0 | met |
+| \|delta\|, highest 0.1 to 30 GHz | below 1 | 0.776 | 0.777 | 0.777 | 0.776 | met |
+| power (mW) | at most 18 at tt | 16.5 | 13.9 | 13.4 | 19.1 | met at tt |
+| tone gain from a supply ramp (dB) | at least 10 | 18.5 | 17.2 | 18.4 | 19.8 | met |
+| UWB pulse gain from a supply ramp (dB) | at least 10 at tt | 18.8 | | | | met |
 | input IP3 (dBm) | at least -10 | | | | | model not built |
 | model gain error (dB) | at most 1 | | | | | model not built |
-| noise figure at tt, stretch (dB) | at most 4 | 5.94 | | | | missed |
+| noise figure at tt, stretch (dB) | at most 4 | 5.04 | | | | missed |
 
 The noise figure peaks at 10.6 GHz at every corner, where the summing node and the common-gate drain roll off.
+The specification judges power at tt only. At fast_cold the circuit draws 19.1 mW from 1.32 V.
 The open rows, with their figures and reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Usage
