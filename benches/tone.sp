@@ -9,8 +9,9 @@ Rref vdd iref 1meg
 Cref iref 0 50f
 
 * -40 DBM AVAILABLE AT 6.5 GHZ FROM 800 NS, 6.325 MV EMF
-* The mirrors start about 180 ns into the ramp and the feeds settle with a
-* 60 ns constant, so the tone waits until 800 ns.
+* The reference gate net carries about 4 pF, charged from 10 uA through the
+* diode, so the bias settles with a 40 to 80 ns constant after the ramp.
+* The tone waits until 800 ns.
 Vs emf 0 dc 0 sin(0 6.325m 6.5g 800n)
 Rs emf rfin 50
 xlna rfin out iref vdd 0 lna

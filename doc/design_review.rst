@@ -25,17 +25,17 @@ Review of the plan
    * - R2
      - R1 of 200 ohm with the dcg capacitance puts a pole inside the band, and at slow_hot the noise figure reaches 5.6 to 6.3 dB.
      - serious
-     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.63 at -53 degrees at tt (still open).
+     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.73 at -56 degrees at tt (still open, see C2).
      - The ac bench prints the dcg response at 10.6 GHz, and the noise bench runs at slow_hot.
    * - R3
      - Coupling capacitors of 0.8 pF divide the signal at the M2 and M3 gates (D2 0.67 to 0.85) and break the cancellation ratio.
      - serious
-     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.88 and D3 0.91 at tt.
+     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.875 and D3 0.91 at tt.
      - The ac bench prints D2 and D3. The model_gain row comes with the model.
    * - R4
      - The input T's loss was added to the core's noise, not cascaded, so an L_T of 1.2 moved slow_hot from 5.06 to 5.57 dB.
      - serious
-     - The budget cascades the T. The T came out at a loss of 1.15, not 1.08, because the S11 row does not allow the lower-loss T (see the design notes).
+     - The budget cascades the T. The T came out at a loss of 1.15, not 1.08, because the S11 row does not allow the lower-loss T (see C3).
      - The ac bench prints the T's loss at both band edges. The noise bench includes the T.
    * - R5
      - The first slow corner paired ss with high-resistance passives and was not the corner of lowest gain.
@@ -67,6 +67,42 @@ Review of the plan
      - minor
      - M1's replica carries eight times the 4.7 ohm coil resistance in its source.
      - The tone bench prints M1's current (2.05 mA at tt).
+
+Review of the changes after first simulation
+--------------------------------------------
+
+The first simulations moved the plan: a shunt coil Lpl on R_L, Lp at 2.0 nH, M2 and M3 at 6.0 and 1.5 mA with R_L at 45 ohm, Rb at 121 ohm, and the supply-ramp benches starting their signal at 800 ns.
+The change was reviewed in the same way, by hand calculation and a few AC, operating-point and .noise runs of its netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A shunt coil with R_L cancels at most 1/(2 w R_L), about 130 fF at 10.6 GHz, while sum carries about 0.46 pF. The summing gain at 10.6 GHz stays near 4 dB at every corner, the buffer's noise term reaches about 1.2 at slow_hot, and nf reads 6.82 dB.
+     - serious
+     - A series coil Ls4 (1.0 nH) between sum and Cc4 parts the M2 and M3 drains from the buffer's input, with Lpl at 2.0 nH. The noise figure is 5.32 dB at slow_hot.
+     - The nf and nf_mismatch rows at slow_hot.
+   * - C2
+     - A shunt coil with R1 cancels at most about 38 fF at 10.6 GHz, so no Lp brings dcg to 0.95 within 15 degrees, and M1's noise is only partly cancelled at the band edge.
+     - serious
+     - None yet. A series coil between dcg and Cc3 was tried and did not help. A lower R1 with a larger M3 is the next lever.
+     - The ac bench prints the dcg response, and signoff/pending lists the miss.
+   * - C3
+     - The T loss of 1.16 was accepted without carrying it into the noise budget. On the cascade it uses up most of the plan's 0.4 dB margin at slow_hot.
+     - serious
+     - The design notes give the revised cascade, which leaves the core an excess noise factor of at most 2.05 at slow_hot and 10.6 GHz. The core now meets it.
+     - The noise bench includes the T, and the ac bench prints its loss.
+   * - C4
+     - The slow bias settling was put down to the gate feeds (25 ns), while the slow node is iref with about 4 pF from MN3, charged from 10 uA (40 to 80 ns). A later fast wake-up would shrink the wrong part.
+     - minor
+     - The tone bench and the design notes name iref. Less gate area on iref is left to the power-down work.
+     - The tone bench prints the drift of the supply current in its idle window.
 
 Second review of the plan
 -------------------------

@@ -1,8 +1,7 @@
 import math
-import os
 import sys
 
-from wrdata import TableError, read_table, real_column
+from wrdata import TableError, read_table, run_post_script, real_column
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -34,23 +33,5 @@ def band_figures(path):
     }
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.dat")
-    else:
-        print("nf: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = band_figures(path)
-    except TableError as error:
-        print(f"nf: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run_post_script(sys.argv, "nf", "noise.dat", band_figures))

@@ -1,7 +1,6 @@
-import os
 import sys
 
-from wrdata import TableError, complex_column, read_table
+from wrdata import TableError, complex_column, read_table, run_post_script
 
 
 def rollett(s11, s21, s12, s22):
@@ -28,23 +27,5 @@ def worst(path):
     }
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "sparam.dat")
-    else:
-        print("rollett: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = worst(path)
-    except TableError as error:
-        print(f"rollett: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run_post_script(sys.argv, "rollett", "sparam.dat", worst))

@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 
 
 class TableError(Exception):
@@ -44,3 +46,21 @@ def complex_column(header, values, name, path):
     if index + 1 >= len(header) or header[index + 1] != name:
         raise TableError(f"{path}: column {name} has no imaginary part")
     return [complex(row[index], row[index + 1]) for row in values]
+
+
+def run_post_script(argv, program, table_name, figures_of):
+    if len(argv) > 1:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], table_name)
+    else:
+        print(f"{program}: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = figures_of(path)
+    except TableError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,4 +1,3 @@
-* Lumped coil with a fixed-Q loss model
 * Q = 10 at the band's geometric centre (5.73 GHz) and 8.4 at 3.1 and 10.6 GHz.
 * The series resistor is also the coil's DC resistance.
 .subckt coil a b l=1n

@@ -1,4 +1,3 @@
-* Estimated wire loads between blocks
 * Each net is taken as a 2 um Metal3 run over substrate at about 0.1 fF/um,
 * fringe included, over the length that a floorplan of the core, its MIM
 * capacitors and the coils would need. A block that is drawn and extracted
@@ -12,7 +11,7 @@ Cdcg dcg vss 15f
 Cg2 g2 vss 8f
 * Cc3 bottom plate to M3 gate, 50 um
 Cg3 g3 vss 5f
-* M2 and M3 drains to R_L and Cc4, 150 um
+* M2 and M3 drains to Lpl and Cc4, 150 um
 Csum sum vss 15f
 * Cc4 bottom plate to the buffer gate, 100 um
 Cgb gb vss 10f

@@ -36,9 +36,9 @@ C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=dcg}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=g3}
 T {Cc3 1 pF: ten times M3's input} 1060 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cc4 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l11 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 0 230 0 0 {name=l11 sig_type=std_logic lab=split}
 C {lab_pin.sym} 0 290 0 0 {name=l12 sig_type=std_logic lab=gb}
-T {Cc4 4.7 pF: ten times the buffer's Miller input} 20 310 0 0 0.2 0.2 {}
+T {Cc4 4.7 pF: ten times the buffer's Miller input, top plate on split} 20 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 260 0 0 {name=Cg model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 230 0 0 {name=l13 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 260 290 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -55,7 +55,11 @@ C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=Rfb w=0.5e-6 l=9.46e-6 model=rppd body
 C {lab_pin.sym} 1040 230 0 0 {name=l19 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1040 290 0 0 {name=l20 sig_type=std_logic lab=gb}
 T {5 kohm feed} 1060 310 0 0 0.2 0.2 {}
-C {coil.sym} 1300 0 0 0 {name=Lpl l=1.5n}
+C {coil.sym} 1300 0 0 0 {name=Lpl l=2.0n}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=sum}
-T {Lpl 1.5 nH: peaks R_L against the buffer's Miller input at sum} 1320 50 0 0 0.2 0.2 {}
+T {Lpl 2 nH: shunt peaking of R_L} 1320 50 0 0 0.2 0.2 {}
+C {coil.sym} 1300 260 0 0 {name=Ls4 l=1.0n}
+C {lab_pin.sym} 1300 230 0 0 {name=l23 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1300 290 0 0 {name=l24 sig_type=std_logic lab=split}
+T {Ls4 1 nH: series peaking, parts the M2 and M3 drains from the buffer's input} 1320 310 0 0 0.2 0.2 {}

@@ -6,12 +6,14 @@ The input is a common-gate stage whose channel noise is cancelled by a common-so
 Every device is a 1.2 V sg13_lv MOS, and every stage is biased from one 10 uA reference through mirrors.
 
 ```
- rfin     lna_match               lna_core + lna_passive                                  lna_buffer             mixer
-                                        vdd          vdd
- pad --L1--+--L2-- src --+-- M1 (CG) -- dcg --Lp--R1   R_L--Lpl                               vdd -- Rb
- 150f      |             |   gate vg1, Cg  |               |                                        |
-          Lsh            |                 +--Cc3-- g3 -- M3 --+                                    |
-           |             +--Cc2-- g2 -- M2 ------------------- sum --Cc4-- gb -- Mb -- drain --Lpk-- Co -- out
+ rfin    lna_match             lna_core + lna_passive                                           lna_buffer
+                                        vdd              vdd                                          vdd
+                                        R1, Lp           R_L, Lpl                                     Rb
+                                        |                |                                            |
+ pad --L1--+--L2-- src --+-- M1 (CG) -- dcg --Cc3-- g3 -- M3                                          |
+ 150f      |             |   gate vg1                    |                                            |
+          Lsh            +--Cc2-- g2 -- M2 ------------- sum --Ls4--Cc4-- gb -- Mb -- drain --Lpk-- Co -- out
+           |
           vss
  iref 10 uA -- wide-swing cascode PMOS mirrors -- diode replicas -- vg1, vb23 (g2, g3), vbb (gb) through 5 kohm feeds
 ```
@@ -31,22 +33,23 @@ The corners are those of the specification's limits: tt (1.2 V, 27 C), slow_hot 
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | at least 10 | 14.8 | 13.5 | 14.4 | 15.9 | met |
-| S11, highest in band (dB) | at most -7 | -10.3 | -10.9 | -10.2 | -9.7 | met |
-| noise figure, highest in band (dB) | at most 5.5 | 5.04 | 5.89 | 4.37 | 4.10 | missed at slow_hot |
-| noise figure, ten mismatch samples (dB) | at most 5.5 | | 5.80 to 5.96 | | | missed |
-| gain, ten mismatch samples (dB) | at least 10 | | 13.2 to 13.7 | | | met |
-| Rollett k, lowest 0.1 to 30 GHz | above 1 | 11.0 | 12.2 | 11.2 | 10.0 | met |
+| gain, lowest in band (dB) | at least 10 | 17.9 | 16.6 | 17.6 | 19.0 | met |
+| S11, highest in band (dB) | at most -7 | -10.1 | -10.7 | -9.8 | -9.5 | met |
+| noise figure, highest in band (dB) | at most 5.5 | 4.58 | 5.32 | 3.94 | 3.74 | met |
+| noise figure, ten mismatch samples (dB) | at most 5.5 | | 5.25 to 5.38 | | | met |
+| gain, ten mismatch samples (dB) | at least 10 | | 16.4 to 16.9 | | | met |
+| Rollett k, lowest 0.1 to 30 GHz | above 1 | 5.5 | 6.5 | 5.5 | 4.9 | met |
 | \|delta\|, highest 0.1 to 30 GHz | below 1 | 0.776 | 0.777 | 0.777 | 0.776 | met |
-| power (mW) | at most 18 at tt | 16.5 | 13.9 | 13.4 | 19.1 | met at tt |
-| tone gain from a supply ramp (dB) | at least 10 | 18.5 | 17.2 | 18.4 | 19.8 | met |
-| UWB pulse gain from a supply ramp (dB) | at least 10 at tt | 18.8 | | | | met |
+| power (mW) | at most 18 at tt | 16.5 | 13.9 | 13.3 | 19.0 | met |
+| tone gain from a supply ramp (dB) | at least 10 | 20.6 | 19.2 | 20.5 | 21.9 | met |
+| UWB pulse gain from a supply ramp (dB) | at least 10 at tt | 20.9 | | | | met |
 | input IP3 (dBm) | at least -10 | | | | | model not built |
 | model gain error (dB) | at most 1 | | | | | model not built |
-| noise figure at tt, stretch (dB) | at most 4 | 5.04 | | | | missed |
+| noise figure at tt, stretch (dB) | at most 4 | 4.58 | | | | missed |
 
-The noise figure peaks at 10.6 GHz at every corner, where the summing node and the common-gate drain roll off.
-The specification judges power at tt only. At fast_cold the circuit draws 19.1 mW from 1.32 V.
+The noise figure peaks at 10.6 GHz at every corner, where the common-gate drain rolls off, and its margin at slow_hot is 0.18 dB (0.12 dB in the worst mismatch sample).
+The gain falls by about 5 dB across the band (23.3 to 17.9 dB at tt).
+The specification judges power at tt only. At fast_cold the circuit draws 19.0 mW from 1.32 V.
 The open rows, with their figures and reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Usage
