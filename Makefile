@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tone pulse
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists typical check test signoff clean
+.PHONY: all deps netlists typical check test signoff plots clean
 
 all: deps netlists typical
 
@@ -35,6 +35,11 @@ test:
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# reads the last signoff run of signoff/lna.toml
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plot_response.py
 
 clean:
 	rm -rf build

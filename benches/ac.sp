@@ -36,6 +36,9 @@ meas ac gain_min_db min gain_db from=3.1e9 to=10.6e9
 meas ac gain_max_db max gain_db from=3.1e9 to=10.6e9
 meas ac gain_6g5_db find gain_db at=6.5e9
 meas ac s11_max_db max s11_db from=3.1e9 to=10.6e9
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain_db s11_db
 
 * coupling dividers
 let d2 = mag(v(xlna.g2)/v(xlna.src))
