@@ -16,20 +16,19 @@ CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 RUN = ROOT / "build" / "signoff" / "lna" / "spec"
 
 
-def curve(path, column, convert=lambda value: value):
+def curves(path, columns):
     header, values = read_table(path)
-    return [row[0] / 1e9 for row in values], [convert(value) for value in real_column(header, values, column, path)]
+    return [row[0] / 1e9 for row in values], [real_column(header, values, column, path) for column in columns]
 
 
 def main():
     figure, (gain_axis, s11_axis, nf_axis) = plt.subplots(1, 3, figsize=(10.5, 3.2))
     for corner in CORNERS:
-        frequency, gain = curve(RUN / "ac" / corner / "ac.dat", "gain_db")
-        _, s11 = curve(RUN / "ac" / corner / "ac.dat", "s11_db")
+        frequency, (gain, s11) = curves(RUN / "ac" / corner / "ac.dat", ["gain_db", "s11_db"])
         gain_axis.plot(frequency, gain, label=corner)
         s11_axis.plot(frequency, s11, label=corner)
-        frequency, nf = curve(RUN / "noise" / corner / "noise.dat", "inoise_spectrum", noise_figure_db)
-        nf_axis.plot(frequency, nf, label=corner)
+        frequency, (inoise,) = curves(RUN / "noise" / corner / "noise.dat", ["inoise_spectrum"])
+        nf_axis.plot(frequency, [noise_figure_db(value) for value in inoise], label=corner)
 
     # LIMITS AND BAND
     gain_axis.axhline(10, color="black", linestyle="--", linewidth=0.8)

@@ -1,6 +1,6 @@
 import sys
 
-from wrdata import TableError, complex_column, read_table, run_post_script
+from wrdata import complex_column, read_table, run_post_script
 
 
 def rollett(s11, s21, s12, s22):
