@@ -4,14 +4,16 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tone pulse
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: all deps netlists typical check test signoff plots clean
 
-all: deps netlists typical
+all: deps netlists layout typical
 
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in xschem ngspice signoff; do \
+	@for tool in xschem ngspice magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
 
@@ -32,14 +34,33 @@ check: deps netlists test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# reads the last signoff run of signoff/lna.toml
-plots:
+# reads the last signoff run of signoff/lna.toml, and the built core
+plots: layout-plot
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_response.py
 
 clean:
 	rm -rf build
+
+# Magic writes rppd without EXTBlock, so KLayout adds it to the finished GDS
+.PHONY: layout layout-plot
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -f $@ || { echo "$@: not written, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+# every bench but pulse at the corner crossings, outside CI
+.PHONY: crossings
+crossings: netlists
+	tclsh scripts/crossings.tcl

@@ -40,11 +40,5 @@ setplot previous
 let rppd_noise_ratio = $rppd_per_ohm/(onoise_spectrum[1]^2/1k)
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 
-* channel noise of M1 and M2 at the output, integrated over the band
-noise v(out) vs lin 76 3.1g 10.6g 1
-let m1_share = (onoise_total_n.xlna.xcore.xm1.nsg13_lv_nmos_idid/onoise_total)^2
-let m2_share = (onoise_total_n.xlna.xcore.xm2.nsg13_lv_nmos_idid/onoise_total)^2
-echo "m1_channel_share = $&m1_share"
-echo "m2_channel_share = $&m2_share"
 .endc
 .end

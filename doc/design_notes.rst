@@ -2,7 +2,7 @@ Design notes
 ============
 
 These notes keep each design failure met on the way, with its cause and fix.
-Figures name the run that made them. All of them come from the schematic with the estimated wire loads, because the core is not drawn yet.
+Figures name the run that made them and say whether the core was the schematic, with estimated wire loads, or the extracted layout.
 
 Summing node pole inside the band
 ---------------------------------
@@ -44,19 +44,39 @@ These attempts are recorded:
 - A larger buffer current (4 mA), a narrower Mb (120 um) or a larger Rb (150 ohm) each took less than 0.1 dB off at slow_hot. Not kept.
 - The series coil Ls4 with Lpl at 2.0 nH gave 4.58 dB at tt and 5.32 dB at slow_hot (``signoff run``, schematic). Kept, and the row is met at every corner.
 
-A 48-point grid of the T (L1 0.3 to 0.9 nH, Lsh 2 to 3.5 nH, L2 0.1 to 0.7 nH) and a second grid around L1 of 0.25 to 0.5 nH found no setting with a lower noise figure at 10.6 GHz and S11 below -10 dB than the one built.
+A 48-point grid of the T (L1 0.3 to 0.9 nH, Lsh 2 to 3.5 nH, L2 0.1 to 0.7 nH) and a second grid around L1 of 0.25 to 0.5 nH found no setting with a lower noise figure at 10.6 GHz and S11 below -10 dB than the one built then.
 The figures of the rejected attempts and the grids come from ngspice runs of the signoff ac and noise decks with the cells edited, not from ``signoff`` itself.
-The margin at slow_hot is thin, 0.18 dB, and 0.12 dB in the worst of the ten mismatch samples (5.38 dB).
-A larger Cc2 (6.3 pF) took only 0.04 dB off and pushed S11 at tt above -10 dB, so Cc2 stays at 4.7 pF with D2 at 0.875.
+A larger Cc2 (6.3 pF) took only 0.04 dB off and pushed S11 at tt above -10 dB, so Cc2 stays at 4.7 pF.
 
-Input T loss
-------------
+Noise figure at slow_hot_high_res
+---------------------------------
 
-The T was to have a loss of at most 1.08 across the band.
-With the coil model's Q of 8.4 at the band edges, the T that meets S11 of -10 dB has a loss of 1.15 at 3.1 GHz and 1.14 at 10.6 GHz (``signoff run``, tt, schematic).
-The lowest loss we found, 1.08, came with an S11 of -6.5 dB.
-We kept the match, since S11 is a row and the loss is a budget, and the cascaded loss is inside the noise figure that the noise bench reports.
-On the cascade F = F_T + L_T (F_core - 1), a T at 1.15 instead of 1.08 leaves the core an excess noise factor of at most 2.05 at slow_hot (358 K) under the 5.5 dB limit, against 2.27 with a T at 1.08.
+The fifth corner (ss, 1.08 V, 85 C, high-resistance passives) raised R1 and lowered the pole at dcg.
+There the first cut read 5.52 dB at 10.6 GHz, and 7 of its 10 mismatch samples missed 5.5 dB (``signoff run``, schematic).
+At 10.6 GHz the M3 path lagged the M2 path by 63 degrees at tt, and M2's own noise against the falling summing transconductance set the figure.
+We aimed at 5.2 dB in every sample at slow_hot and slow_hot_high_res, to leave about 0.3 dB for the drawn core.
+Each attempt below was run at slow_hot_high_res with the ngspice decks of the ac and noise benches and the cells edited, and the kept design was then run with ``signoff run``.
+
+- A series coil Lg2 between src and Cc2, with the match unchanged. It resonates with M2's input above the band and lifts the M2 path at the top of it. From 0.2 to 0.6 nH the noise figure fell from 5.06 to 4.42 dB, but S11 rose from -8.6 to -4.8 dB at slow_hot_high_res, because the resonant branch loads src. Kept only with a new match.
+- A series coil of 0.5 to 2 nH between dcg and Cc3, to lift the M3 path instead. The figure rose to 5.51 to 5.72 dB, because the M3 path gained and lagged further. Rejected.
+- Lg2 at 0.15 to 0.25 nH with a 54-point grid of the match (L1, Lsh, L2). The best point with S11 under -8.5 dB at fast_cold was Lg2 0.15 nH, L1 0.6 nH, Lsh 2.5 nH and L2 near zero, at 5.28 dB. Not enough alone.
+- M1 narrowed from 96 um to 64, 48 and 40 um, with its replica scaled to keep 1/8. M1 still runs 2 mA, so gm1 hardly moves, but src loses half of M1's gate capacitance and dcg half of its drain capacitance. With Lg2 at 0.2 nH and Lsh at 3.0 nH the figure at 48 um was 4.67 dB at slow_hot_high_res, now highest at 3.1 GHz, with S11 at -8.3 dB at fast_cold. Kept.
+- Lsh raised from 2.5 to 3.5 nH, since its shunt loss sets the figure at 3.1 GHz, L2 removed (at zero it only added loss), and Lg2 at 0.15 nH for S11 margin. Kept, and later moved to Lg2 of 0.1 nH and L1 of 0.55 nH for S11 at the cold, fast crossing (see below).
+
+With Lg2 at 0.15 nH and L1 at 0.6 nH, the design read 4.63 dB at slow_hot (3.1 GHz) and 4.52 dB at slow_hot_high_res (10.6 GHz), with mismatch samples from 4.53 to 4.67 dB and 4.43 to 4.56 dB (``signoff run``, schematic).
+S11 was highest at fast_cold, -8.82 dB, and the lowest Rollett k was 2.4 at fast_cold.
+At tt the figure was 3.73 dB, inside the specification's stretch row of 4 dB at typical on the schematic.
+The dcg response at tt rose from 0.73 at -56 degrees to 0.85 at -53 degrees at 10.6 GHz, because of the smaller M1 drain.
+
+Input match loss
+----------------
+
+The match was to have a loss of at most 1.08 across the band.
+With the coil model's Q of 8.4 at the band edges, the first cut's T that met S11 of -10 dB lost 1.15 at 3.1 GHz and 1.14 at 10.6 GHz, and the lowest loss we found, 1.08, came with an S11 of -6.5 dB.
+Since the fifth corner the match is an L-section (pad, series L1 of 0.6 nH, shunt Lsh of 3.5 nH at src), because L2 only added loss once M1 was narrowed.
+It loses 1.12 at 3.1 GHz and 1.15 at 10.6 GHz (``signoff run``, tt, schematic).
+We kept it, since S11 is a row and the loss is a budget, and the noise bench includes the match.
+On the cascade F = F_T + L_T (F_core - 1), a match at 1.15 instead of 1.08 leaves the core an excess noise factor of at most 2.05 at slow_hot (358 K) under the 5.5 dB limit, against 2.27 with a match at 1.08.
 
 Buffer load resistor
 --------------------
@@ -71,14 +91,55 @@ With M2 and M3 at 7.5 mA, R_L of 45 ohm drops 0.36 V at tt, just over the plan's
 The budget protects the headroom at 1.08 V, and there the drop is smaller because the slow corners run less current.
 The summing node sits at 0.77 V at slow_hot and 0.73 V at slow_cold (operating point of the ac deck, schematic), which leaves M2 well in saturation.
 
+Bias headroom
+-------------
+
+The first cut's wide-swing cascode mirrors left MN6 95 mV into triode at slow_hot, MP7 only 30 mV over VDSAT there, and MP3 in triode at the ff, 1.08 V, 85 C crossing.
+The replica gates sit near 0.7 V at slow_hot (vg1 0.705 V), so the PMOS mirror and its cascode share 0.375 V, while each needs about 0.165 V of VDSAT in weak inversion.
+Two PMOS devices can't both keep 50 mV over VDSAT there, whatever the cascode bias.
+The PMOS mirrors are now plain, with L of 1 um and twice the width, so the copy still holds as the replica drains move.
+MP1, MP3, MP5, MP7, MP9, MN5 and MN6 are gone with the cascode bias.
+Every mirror and RF device now keeps at least 157 mV over VDSAT at the five corners (tone bench, idle window, ``signoff run``, schematic), and the RF currents move by less than 3 % against the cascoded mirrors (ngspice runs of the ac deck at each corner).
+MN1 and MN3, the long lower devices of the reference stacks, run in triode by design and are left out of the margins.
+
 Bias start-up
 -------------
 
-The reference gate net (iref) carries about 4.1 pF, most of it the 40 um by 8 um gate of MN3, and 10 uA drives it through the diode stack.
+The reference gate net (iref) carried about 4.1 pF, most of it the 40 um by 8 um gate of MN3, and 10 uA drives it through the diode stack. Without MN5 it is near 3.6 pF by the gate areas, which was not simulated apart.
 The mirrors start about 180 ns into the supply ramp and settle with a constant of 40 to 80 ns, which is slower than the 25 ns of the 5 kohm gate feeds.
-A fast wake-up will need less gate area on iref, for example shorter MN3 and MN5 at the same W/L.
+A fast wake-up will need less gate area on iref, for example a shorter MN3 at the same W/L.
 The supply-ramp benches first applied the tone at 400 ns, when the supply current was still 2.5 % below its final value.
-They now wait until 800 ns and print the drift of the supply current between the two halves of the idle window (0.008 % at tt and 0.030 % at slow_hot, ``signoff run``, schematic).
+They now wait until 800 ns and print the drift of the supply current between the two halves of the idle window.
+
+Drawn core
+----------
+
+The core is drawn by layout/lna_core.tcl with the PDK's device generators.
+M2 and M3 form one row of 120 fingers of 2 um, with the 24 M3 fingers spread evenly and symmetrically among the M2 fingers and a shorted dummy at each end.
+MR2 and MR3 share the dummies' outer diffusions, and M1 sits in the row above with MR1 and its source resistor.
+
+- The first drawing put 94 fF on sum and 19 fF on dcg (``signoff extract``). Each diffusion stripe was strapped in Metal2 along its whole length, so the sum and vss stripes ran side by side over every finger, and so did src and dcg in M1's row. The stripe vias now sit only at the end where each stripe leaves for its bus, which took sum to 53 fF and dcg to 11 fF.
+- The g3 strap first ran on the sum side of the row, where every sum stripe crossed it. It now runs on the vss side.
+- Magic writes the rppd resistor without the EXTBlock layer that the PDK's rules need over it (Rppd.d), so layout/extblock.py adds it to the GDS with 0.18 um to spare.
+
+With the core extracted the noise figure at slow_hot_high_res rose from 4.52 to 4.85 dB, the lowest gain fell by about 1 dB at every corner, and the lowest Rollett k fell from 2.4 to 1.64 at fast_cold (``signoff run``, schematic against extracted).
+The wiring adds only 11 to 53 fF on the RF nets. The larger part of the change comes from the RF devices being simulated finger by finger, with more gate capacitance and their own junctions, which lowers D2 to 0.90, D3 to 0.89 and the dcg response at tt to 0.70 at -57 degrees.
+
+Input match at the cold, fast crossing
+--------------------------------------
+
+With the core extracted, ``make crossings`` read S11 at -7.48 dB at ff, 1.32 V, -40 C with bcs passives, against the specification's -7 dB, while the other crossings and corners stayed under -8 dB.
+M1's input conductance is highest there, and the resonant Lg2 branch loads src most at the top of the band.
+Lg2 of 0.1 nH with L1 of 0.55 nH took that crossing to -8.07 dB and fast_cold to -8.67 dB, for 0.07 dB more noise figure at slow_hot_high_res (4.92 dB), from ngspice runs of the extracted ac and noise decks with the cells edited.
+Lg2 of 0.12 nH with L1 at 0.6 nH gave -7.93 dB and 4.92 dB, and L1 alone at 0.5 or 0.7 nH made S11 worse.
+
+Bias figures on the extracted core
+----------------------------------
+
+Extraction renumbers every finger, so probes such as ``@n.xlna.xcore.xm2...`` no longer exist and the tone bench's drain currents failed on the drawn core.
+The tone bench now prints every MOS finger's operating point with ``show`` at 800 ns, before its tone, and measure/bias.py groups the fingers by gate and diffusion nets against the schematic netlist.
+It prints the drain currents of M1, M2, M3 and Mb and the margin of vds over vdsat of every mirror and RF device, on the schematic and on the extracted core alike.
+The M1 and M2 channel-noise shares that the noise bench printed went with the probes.
 
 Bench and tool faults
 ---------------------

@@ -25,23 +25,23 @@ Review of the plan
    * - R2
      - R1 of 200 ohm with the dcg capacitance puts a pole inside the band, and at slow_hot the noise figure reaches 5.6 to 6.3 dB.
      - serious
-     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH, and the response is 0.73 at -56 degrees at tt (still open, see C2).
+     - Lp peaks R1, aiming at a dcg response of at least 0.95 within 15 degrees at 10.6 GHz. Lp is 2.0 nH. The response was 0.73 at -56 degrees at tt and is 0.85 at -53 degrees since M1 was narrowed (still open, see C2 and F2).
      - The ac bench prints the dcg response at 10.6 GHz, and the noise bench runs at slow_hot.
    * - R3
      - Coupling capacitors of 0.8 pF divide the signal at the M2 and M3 gates (D2 0.67 to 0.85) and break the cancellation ratio.
      - serious
-     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 is 0.875 and D3 0.91 at tt.
+     - Each coupling capacitor is about ten times its gate's input, with 5 kohm feeds, and the ratio is written gm2 D2 Rs = gm3 D3 R1. D2 and D3 are both 0.91 at tt.
      - The ac bench prints D2 and D3. The model_gain row comes with the model.
    * - R4
      - The input T's loss was added to the core's noise, not cascaded, so an L_T of 1.2 moved slow_hot from 5.06 to 5.57 dB.
      - serious
-     - The budget cascades the T. The T came out at a loss of 1.15, not 1.08, because the S11 row does not allow the lower-loss T (see C3).
+     - The budget cascades the T. The match came out at a loss of 1.15, not 1.08, because the S11 row does not allow a lower-loss one (see C3).
      - The ac bench prints the T's loss at both band edges. The noise bench includes the T.
    * - R5
      - The first slow corner paired ss with high-resistance passives and was not the corner of lowest gain.
      - serious
      - The locked corners pair slow_hot with bcs passives and fast_cold with wcs passives.
-     - signoff run at the four locked corners. The other pairings (``make crossings``) and the transistor two-tone at fast_cold (``make linearity``) are runs still to come.
+     - signoff run at the four locked corners. ``make crossings`` runs the other pairings and writes doc/crossings.rst. The transistor two-tone at fast_cold (``make linearity``) is still to come.
    * - R6
      - R_L of 60 to 100 ohm broke the 0.35 V drop limit, and the buffer's noise term was 0.18 to 0.8, not 0.05.
      - serious
@@ -51,7 +51,7 @@ Review of the plan
      - A 25 % slip in M3's finger count can't be sure to fail a row, so it is a poor planted fault.
      - serious
      - The planted circuit fault is a wiring slip, Cc3 taken from src instead of dcg, aimed at the nf row. The finger-count slip is a known miss.
-     - The fault entry is still to come and stands in signoff/pending.
+     - The fault cc3_from_src in signoff/lna.toml. It fails nf at the two slow, hot corners (5.97 dB at slow_hot, core extracted) and passes at the other three.
    * - R8
      - Small separate replicas gave 7 to 12 % current sigma and about 14 % sigma on the M2/M3 ratio.
      - serious
@@ -60,13 +60,13 @@ Review of the plan
    * - R9
      - A replica's drain can't follow its RF device's drain without an amplifier, which would bring a loop.
      - serious
-     - Diode replicas on wide-swing cascode PMOS mirrors, with no loop. The V_DS error is accepted and bounded.
+     - Diode replicas on PMOS mirrors, with no loop. The V_DS error is accepted and bounded. The cascodes were removed for headroom (F3).
      - The tone bench prints the drain currents of M1, M2, M3 and Mb at every corner.
    * - R10
      - M1's 2 mA returns through the coils' 4 to 12 ohm, so M1 runs 5 to 19 % below its replica ratio.
      - minor
-     - M1's replica carries eight times the 4.7 ohm coil resistance in its source.
-     - The tone bench prints M1's current (2.05 mA at tt).
+     - M1's replica carries eight times the coil resistance in its source (50 ohm for the 6.3 ohm of Lsh).
+     - The tone bench prints M1's current (1.96 mA at tt).
 
 Review of the changes after first simulation
 --------------------------------------------
@@ -119,10 +119,41 @@ Second review of the plan
    * - S1
      - The gain, s11 and stability rows run only on the schematic core with estimated wires. Extra drawn capacitance at src could take worst-corner S11 from -8 to -6.5 dB while CI stays green.
      - serious
-     - The lna_core configuration will carry the gain, s11, stability_k and stability_delta rows on the extracted core at all four corners, with the same benches and limits.
-     - Comes with the drawn core, and stands in signoff/pending until then.
+     - signoff/lna.toml gives lna_core its layout, so every row there runs on the extracted core at all five corners. S11 is at worst -8.7 dB at fast_cold.
+     - ``signoff run signoff/lna.toml``, which no longer notes lna_core as simulated from its netlist.
    * - S2
      - The model's buffer is b1 v + b3 v^3, so the second-order product of M2 and M3 (0.4 GHz for tones at 7.4 and 7.8 GHz) cannot mix in the buffer into IM3, and the model's IIP3 reads high.
      - serious
      - The model's buffer carries a b2 v^2 term from the same DC sweep, and the model bench fails when its IIP3 exceeds the transistor two-tone result at tt by more than 1 dB.
      - Comes with the model, and stands in signoff/pending until then.
+
+Review of the first cut at the fifth corner
+-------------------------------------------
+
+The locked limits gained slow_hot_high_res (ss, 1.08 V, 85 C, res wcs, cap bcs).
+The first cut was reviewed there with ``signoff run`` and a one-point .noise breakdown, and at the crossings with the same benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At slow_hot_high_res the noise figure was 5.52 dB at 10.6 GHz, and 7 of 10 mismatch samples missed 5.5 dB (worst 5.58 dB). M2's noise against a falling summing transconductance set it (F - 1 = 2.40, M2 1.08 of it).
+     - serious
+     - M1 narrowed to 48 um, a 0.1 nH coil Lg2 in the M2 gate path, Lsh at 3.5 nH, L1 at 0.55 nH and L2 removed. With the core extracted the worst sample reads 4.88 dB at slow_hot and 5.02 dB at slow_hot_high_res (4.63 and 4.48 dB on the schematic).
+     - The nf and nf_mismatch rows at both slow, hot corners, on the extracted core (``signoff run``).
+   * - F2
+     - At 10.6 GHz (tt) the M3 path was 0.64 of the M2 path and lagged it by 63 degrees, which cost about 1.2 dB of summing gain. dcg carried about 150 fF.
+     - serious
+     - M1's smaller drain and Lg2's lift of the M2 path at the top of the band. On the schematic the lag fell to 54 degrees at tt, and the dcg response rose to 0.90 at -50 degrees. With the core extracted the response is 0.71 at -56 degrees, so the lag is still open (signoff/pending).
+     - The ac bench prints the dcg response. The lag itself was read from ngspice runs of the ac deck and has no figure of its own.
+   * - F3
+     - MN6 sat 95 mV into triode at slow_hot, MP7 had 30 mV over VDSAT, and MP3 was 18 mV into triode at ff, 1.08 V, 85 C with wcs passives.
+     - serious
+     - Plain PMOS mirrors of 1 um length in place of the cascodes, since two PMOS devices can't share the 0.375 V left over the replica gates at 1.08 V with 50 mV each.
+     - The tone bench prints vds - vdsat of every mirror and RF device and their minimum (margin_min_mv), at least 167 mV at the five corners. ``make crossings`` judges it against 50 mV, and its smallest value is 75 mV on MN2 at ff, 1.08 V, 85 C.

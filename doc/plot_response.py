@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 from nf import noise_figure_db  # noqa: E402
 from wrdata import read_table, real_column  # noqa: E402
 
-CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = ["tt", "slow_hot", "slow_hot_high_res", "slow_cold", "fast_cold"]
 RUN = ROOT / "build" / "signoff" / "lna" / "spec"
 
 
@@ -43,7 +43,7 @@ def main():
     nf_axis.set_xlim(3.1, 10.6)
     gain_axis.legend(fontsize=7)
 
-    figure.suptitle("signoff run, schematic, four corners", fontsize=9)
+    figure.suptitle("signoff run, core extracted, five corners (doc/plot_response.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "response.png", dpi=90)
 

@@ -40,85 +40,45 @@ C {lab_pin.sym} -180 30 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 0 0 0 {name=l15 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -180 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {10 x MN1, 100 uA into the PMOS input} -110 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MN6 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 150 0 1 {name=l17 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -180 210 0 1 {name=l18 sig_type=std_logic lab=cas_mid}
-C {lab_pin.sym} -220 180 0 0 {name=l19 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -180 180 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {4 fingers of MN2} -110 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MN5 l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 270 0 1 {name=l21 sig_type=std_logic lab=cas_mid}
-C {lab_pin.sym} -180 330 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -220 300 0 0 {name=l23 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -180 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {2 x MN1, 20 uA for the cascode bias} -110 280 0 0 0.25 0.25 {}
-T {PMOS CASCODE MIRRORS} 600 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MP1 l=0.5u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -450 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -390 0 1 {name=l26 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 580 -420 0 0 {name=l27 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 -420 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {narrow diode puts vcp about 0.2 V under vbp, margins balanced at slow_hot} 690 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MP2 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS MIRRORS} 600 -560 0 0 0.4 0.4 {}
+T {Plain mirrors: at 1.08 V the replica gates sit near 0.7 V, which leaves no room for a cascode
+with 50 mV over VDSAT on both devices. The 1 um length holds the copy as the drains move.} 600 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MP2 l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -210 0 1 {name=l30 sig_type=std_logic lab=in_tap}
+C {lab_pin.sym} 620 -210 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -240 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -240 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {100 uA input, 10 um fingers at 0.83 uA/um keep VDSAT low} 690 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=MP3 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -150 0 1 {name=l33 sig_type=std_logic lab=in_tap}
-C {lab_pin.sym} 620 -90 0 1 {name=l34 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 -120 0 0 {name=l35 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 -120 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {cascode, same fingers as MP2} 690 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=0.5u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {100 uA diode, 10 um fingers at 0.42 uA/um keep VDSAT near 0.17 V} 690 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=1u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 90 0 1 {name=l38 sig_type=std_logic lab=g1_tap}
+C {lab_pin.sym} 620 90 0 1 {name=l38 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 580 60 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 60 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {26 units, about 235 uA into MR1} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 180 0 0 {name=MP5 l=0.5u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 150 0 1 {name=l41 sig_type=std_logic lab=g1_tap}
-C {lab_pin.sym} 620 210 0 1 {name=l42 sig_type=std_logic lab=vg1}
-C {lab_pin.sym} 580 180 0 0 {name=l43 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 180 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {cascode, same fingers as MP4} 690 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.6 x MP2, about 230 uA into MR1} 690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=1u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 -210 0 1 {name=l46 sig_type=std_logic lab=b23_tap}
+C {lab_pin.sym} 1320 -210 0 1 {name=l46 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1280 -240 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -240 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {32 units, about 290 uA into MR2} 1390 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MP7 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -150 0 1 {name=l49 sig_type=std_logic lab=b23_tap}
-C {lab_pin.sym} 1320 -90 0 1 {name=l50 sig_type=std_logic lab=vb23}
-C {lab_pin.sym} 1280 -120 0 0 {name=l51 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1320 -120 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {cascode, same fingers as MP6} 1390 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.2 x MP2, about 280 uA into MR2} 1390 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=1u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 90 0 1 {name=l54 sig_type=std_logic lab=bb_tap}
+C {lab_pin.sym} 1320 90 0 1 {name=l54 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 0 {name=l55 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 60 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {32 units, about 290 uA into MR3} 1390 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=MP9 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 150 0 1 {name=l57 sig_type=std_logic lab=bb_tap}
-C {lab_pin.sym} 1320 210 0 1 {name=l58 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 1280 180 0 0 {name=l59 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1320 180 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {cascode, same fingers as MP8} 1390 160 0 0 0.25 0.25 {}
+T {3.2 x MP2, about 280 uA into MR3} 1390 40 0 0 0.25 0.25 {}
 T {REPLICAS} 600 400 0 0 0.4 0.4 {}
 T {The RF devices run about 10 % above the plain ratio at tt, because their drains sit 0.2 to 0.3 V above the diodes. The PMOS units are trimmed for it.} 600 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=MR1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=MR1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l61 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 590 0 1 {name=l62 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 580 560 0 0 {name=l63 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 560 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {1/8 of M1, 1.56 um2} 690 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R1 w=20e-6 l=2.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1/8 of M1, 0.78 um2} 690 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R1 w=20e-6 l=3.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 670 0 1 {name=l65 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 600 730 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {37.6 ohm, 8 x the 4.7 ohm DC path of Lsh and L2} 690 680 0 0 0.25 0.25 {}
+T {50 ohm, 8 x the 6.3 ohm DC resistance of Lsh} 690 680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=MR2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 1 {name=l67 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 590 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -132,12 +92,12 @@ C {lab_pin.sym} 1280 700 0 0 {name=l73 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1320 700 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {1/10 of the buffer device} 1390 680 0 0 0.25 0.25 {}
 T {RF DEVICES} 2000 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -420 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -420 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -450 0 1 {name=l75 sig_type=std_logic lab=dcg}
 C {lab_pin.sym} 2020 -390 0 1 {name=l76 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1980 -420 0 0 {name=l77 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 2020 -420 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {common gate, 2.0 mA, 1/gm near 50 ohm} 2090 -440 0 0 0.25 0.25 {}
+T {common gate, 2.0 mA, 1/gm near 50 ohm, 42 uA/um keeps src and dcg light} 2090 -440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -240 0 0 {name=M2 l=0.13u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -270 0 1 {name=l79 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2020 -210 0 1 {name=l80 sig_type=std_logic lab=vss}

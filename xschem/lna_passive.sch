@@ -28,7 +28,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=load}
 T {R_L 45 ohm: 0.36 V drop at 7.5 mA, 10 um wide} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=Cc2 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=src}
+C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=g2_feed}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=g2}
 T {Cc2 4.7 pF: ten times M2's Miller input, bottom plate on g2} 800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cc3 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
@@ -63,3 +63,8 @@ C {coil.sym} 1300 260 0 0 {name=Ls4 l=1.0n}
 C {lab_pin.sym} 1300 230 0 0 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1300 290 0 0 {name=l24 sig_type=std_logic lab=split}
 T {Ls4 1 nH: series peaking, parts the M2 and M3 drains from the buffer's input} 1320 310 0 0 0.2 0.2 {}
+C {coil.sym} 1560 0 0 0 {name=Lg2 l=0.1n}
+C {lab_pin.sym} 1560 -30 0 0 {name=l25 sig_type=std_logic lab=src}
+C {lab_pin.sym} 1560 30 0 0 {name=l26 sig_type=std_logic lab=g2_feed}
+T {Lg2 0.1 nH: resonates M2's input near 20 GHz, so the M2 path
+rises at the top of the band where the M3 path falls} 1580 50 0 0 0.2 0.2 {}
