@@ -66,27 +66,15 @@ def test_missing_log(folder):
         figures(folder)
 
 
-def test_garbled_number(folder):
-    edit(folder / "run.log", "0.35", "0.3x5")
-    with pytest.raises(bias.BiasError, match="vds of n.xlna.xcore.x7"):
-        figures(folder)
-
-
-def test_short_row(folder):
-    edit(folder / "run.log", "1e-04                 1e-04", "1e-04")
-    with pytest.raises(bias.BiasError, match="ids row has 4 values for 5 devices"):
-        figures(folder)
-
-
-def test_finger_without_operating_point(folder):
-    edit(folder / "cells.spice", "X8 vg1 vbp vdd vdd", "X9 vg1 vbp vdd vdd")
-    with pytest.raises(bias.BiasError, match="no operating point for n.xlna.xcore.x9"):
-        figures(folder)
-
-
-def test_finger_unknown_to_schematic(folder):
-    edit(folder / "cells.spice", "X4 sum g3 vss", "X4 sum g2b vss")
-    with pytest.raises(bias.BiasError, match="x4 of lna_core matches no device"):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("run.log", "0.35", "0.3x5", "vds of n.xlna.xcore.x7"),
+    ("run.log", "1e-04                 1e-04", "1e-04", "ids row has 4 values for 5 devices"),
+    ("cells.spice", "X8 vg1 vbp vdd vdd", "X9 vg1 vbp vdd vdd", "no operating point for n.xlna.xcore.x9"),
+    ("cells.spice", "X4 sum g3 vss", "X4 sum g2b vss", "x4 of lna_core matches no device"),
+])
+def test_broken_input(folder, name, old, new, message):
+    edit(folder / name, old, new)
+    with pytest.raises(bias.BiasError, match=message):
         figures(folder)
 
 
