@@ -99,13 +99,13 @@ The replica gates sit near 0.7 V at slow_hot (vg1 0.705 V), so the PMOS mirror a
 Two PMOS devices can't both keep 50 mV over VDSAT there, whatever the cascode bias.
 The PMOS mirrors are now plain, with L of 1 um and twice the width, so the copy still holds as the replica drains move.
 MP1, MP3, MP5, MP7, MP9, MN5 and MN6 are gone with the cascode bias.
-Every mirror and RF device now keeps at least 157 mV over VDSAT at the five corners (tone bench, idle window, ``signoff run``, schematic), and the RF currents move by less than 3 % against the cascoded mirrors (ngspice runs of the ac deck at each corner).
+Every mirror and RF device now keeps at least 157 mV over VDSAT at the five corners on the schematic and 167 mV with the core extracted (operating points of the ac deck at each corner, and the tone bench at 800 ns in ``signoff run``). The RF currents move by less than 3 % against the cascoded mirrors (ngspice runs of the ac deck at each corner, schematic).
 MN1 and MN3, the long lower devices of the reference stacks, run in triode by design and are left out of the margins.
 
 Bias start-up
 -------------
 
-The reference gate net (iref) carried about 4.1 pF, most of it the 40 um by 8 um gate of MN3, and 10 uA drives it through the diode stack. Without MN5 it is near 3.6 pF by the gate areas, which was not simulated apart.
+The reference gate net (iref) carried about 4.1 pF, most of it the 40 um by 8 um gate of MN3, and 10 uA drives it through the diode stack. Without MN5 it should be near 3.6 pF, an estimate from the gate areas that no run has measured.
 The mirrors start about 180 ns into the supply ramp and settle with a constant of 40 to 80 ns, which is slower than the 25 ns of the 5 kohm gate feeds.
 A fast wake-up will need less gate area on iref, for example a shorter MN3 at the same W/L.
 The supply-ramp benches first applied the tone at 400 ns, when the supply current was still 2.5 % below its final value.
@@ -149,3 +149,4 @@ Bench and tool faults
 - The names of a device's total noise vectors end with a space. The bench reads the channel noise through the ``_idid`` vectors instead.
 - A second ``--tcl`` option to xschem replaces the first, so ``set top_is_subckt 1`` was lost and the .subckt lines came out commented. The Makefile passes both settings in one option.
 - ngspice warns that the coil subcircuit is redefined, because each cell netlist brings its own copy. The copies are identical, so the warning is harmless.
+- The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.

@@ -1,13 +1,14 @@
-import os
 import sys
 from pathlib import Path
+
+from wrdata import TableError, run_post_script
 
 # MN1 and MN3 are the long lower devices of the reference stacks, in triode by design
 LEFT_OUT = {"mn1", "mn3"}
 CURRENTS = {"m1": "id_m1_ma", "m2": "id_m2_ma", "m3": "id_m3_ma", "mb": "id_mb_ma"}
 
 
-class BiasError(Exception):
+class BiasError(TableError):
     pass
 
 
@@ -163,28 +164,20 @@ def bias_figures(folder, schematics):
             continue
         margins[name] = min(abs(point["vds"]) - point["vdss"] for point in groups[name]) * 1e3
         figures[f"margin_{name}_mv"] = margins[name]
-    figures["margin_min_mv"] = min(margins.values())
-    figures["margin_min_device"] = sorted(margins, key=margins.get)[0]
+    worst = min(margins, key=margins.get)
+    figures["margin_min_mv"] = margins[worst]
+    figures["margin_min_device"] = worst
     return figures
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bias: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    schematics = {"lna_core": "build/xschem/lna_core.spice", "lna_buffer": "build/xschem/lna_buffer.spice"}
-    try:
-        figures = bias_figures(folder, schematics)
-    except BiasError as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
-    worst = figures.pop("margin_min_device")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"* smallest margin on {worst.upper()}")
-    return 0
+SCHEMATICS = {"lna_core": "build/xschem/lna_core.spice", "lna_buffer": "build/xschem/lna_buffer.spice"}
+
+
+def run_figures(folder):
+    figures = bias_figures(folder, SCHEMATICS)
+    print(f"* smallest margin on {figures.pop('margin_min_device').upper()}")
+    return figures
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run_post_script(sys.argv, "bias", "", run_figures))
