@@ -146,7 +146,7 @@ Bench and tool faults
 
 - After ``noise``, the current plot is the integrated one, so the first noise bench wrote integrated values as a spectrum. The bench now switches back with ``setplot previous`` before ``wrdata``.
 - ``linearize`` opens a new plot, and vectors from the old one are gone. The tone bench prints its idle figures before it linearizes the output.
-- The names of a device's total noise vectors end with a space. The bench reads the channel noise through the ``_idid`` vectors instead.
+- The names of a device's total noise vectors end with a space, so the noise bench read the channel noise through the ``_idid`` vectors, until the extracted core renumbered the devices and those figures went.
 - A second ``--tcl`` option to xschem replaces the first, so ``set top_is_subckt 1`` was lost and the .subckt lines came out commented. The Makefile passes both settings in one option.
 - ngspice warns that the coil subcircuit is redefined, because each cell netlist brings its own copy. The copies are identical, so the warning is harmless.
 - The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.
