@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 all: deps netlists layout typical
 
 deps:
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@for tool in xschem ngspice magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
