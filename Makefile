@@ -34,9 +34,26 @@ check: deps netlists test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout touchstone
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# TOUCHSTONE FILES
+# signoff sim leaves each run in SPARAM_RUNS/CORNER. Every file is removed
+# first, so a failed run leaves no older file in its place.
+SPARAM_RUNS := build/signoff/lna.sim.sparam/spec/sparam
+
+.PHONY: touchstone
+touchstone: netlists layout
+	@mkdir -p build/sparam
+	@rm -f build/sparam/*.s2p
+	@corners=$$($(PYTHON) measure/touchstone.py signoff/lna.toml --corners) || exit 1; \
+	for corner in $$corners; do \
+	  rm -f $(SPARAM_RUNS)/$$corner/sparam.dat; \
+	  signoff sim signoff/lna.toml sparam --corner $$corner || exit 1; \
+	  $(PYTHON) measure/touchstone.py signoff/lna.toml $$corner $(SPARAM_RUNS)/$$corner/sparam.dat \
+	    -o build/sparam/lna_$$corner.s2p || { rm -f build/sparam/lna_$$corner.s2p; exit 1; }; \
+	done
 
 # reads the last signoff run of signoff/lna.toml, and the built core
 plots: layout-plot
