@@ -81,3 +81,10 @@ layout-plot: layout
 .PHONY: crossings
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+# noise figure against the cancellation ratio, schematic core at tt, outside CI
+.PHONY: cancellation
+cancellation: netlists layout
+	PYTHON=$(PYTHON) tclsh scripts/cancellation.tcl
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plot_cancellation.py

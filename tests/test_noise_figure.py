@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import nf  # noqa: E402
+import nf_at  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "noise_pad.sp"
 
@@ -45,3 +46,12 @@ def test_garbled_table(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "nf.py"), str(path)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "non-finite" in run.stderr
+
+
+def test_spot_figure(tmp_path):
+    source = (4 * nf.BOLTZMANN * nf.T0 * nf.RS) ** 0.5
+    path = tmp_path / "noise.dat"
+    path.write_text(f" frequency inoise_spectrum onoise_spectrum\n 6.4e9 1e-9 1e-9\n 6.5e9 {source} 1e-9\n")
+    assert nf_at.figure_at(path, 6.5e9) == pytest.approx(3.0103, abs=1e-4)
+    with pytest.raises(nf.TableError, match="no point at 6.55 GHz"):
+        nf_at.figure_at(path, 6.55e9)
