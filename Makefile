@@ -2,18 +2,18 @@ PYTHON ?= python3
 CELLS := lna_core lna_passive lna_match lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tone pulse
+BENCHES := ac noise sparam tone pulse model
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists typical check test signoff plots clean
+.PHONY: all deps netlists model typical check test signoff plots clean
 
-all: deps netlists layout typical
+all: deps netlists model layout typical
 
 deps:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in xschem ngspice magic signoff; do \
+	@for tool in xschem ngspice magic openvaf signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
 
@@ -26,7 +26,13 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
 
-typical: netlists
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+typical: netlists model
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt || exit 1; done
 
 check: deps netlists test signoff
@@ -34,7 +40,7 @@ check: deps netlists test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout touchstone
+signoff: netlists model layout touchstone
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
