@@ -28,7 +28,10 @@ With R1 at 200 ohm that is a 6 GHz pole before peaking, and 1.3 nH of Lp left th
 A shunt coil with R1 cancels at most 1/(2 w R1), about 38 fF at 10.6 GHz, so no value of Lp reaches the plan's 0.95 within 15 degrees.
 Lp is 2.0 nH, and the design reads 0.73 at -56 degrees (``signoff run``, tt, schematic).
 A series coil between dcg and Cc3 lowered the response further and did not help the noise figure.
-The miss is listed in signoff/pending. A lower R1 with a larger M3 is the next lever.
+With the core extracted it reads 0.71 at -56 degrees (``signoff run``, tt).
+
+We accept the miss. The 0.95 within 15 degrees was the first cut's own target for the M3 path, not a row of the specification, and the noise figure it was meant to protect is met at every corner and in every mismatch sample with the core extracted.
+A lower R1 with a larger M3 is the lever if the noise figure needs more margin. ``make cancellation`` shows that the noise figure at 6.5 GHz hardly moves for R1 between 0.75 and 1.25 times its value (schematic core, tt).
 
 Noise figure at 10.6 GHz
 ------------------------
@@ -77,6 +80,8 @@ Since the fifth corner the match is an L-section (pad, series L1 of 0.6 nH, shun
 It loses 1.12 at 3.1 GHz and 1.15 at 10.6 GHz (``signoff run``, tt, schematic).
 We kept it, since S11 is a row and the loss is a budget, and the noise bench includes the match.
 On the cascade F = F_T + L_T (F_core - 1), a match at 1.15 instead of 1.08 leaves the core an excess noise factor of at most 2.05 at slow_hot (358 K) under the 5.5 dB limit, against 2.27 with a match at 1.08.
+With the core extracted it loses 1.12 at 3.1 GHz and 1.14 at 10.6 GHz (``signoff run``, tt).
+We accept the loss as it is, because the noise figure that the budget served is met at every corner with the core extracted.
 
 Buffer load resistor
 --------------------
@@ -101,6 +106,7 @@ The PMOS mirrors are now plain, with L of 1 um and twice the width, so the copy 
 MP1, MP3, MP5, MP7, MP9, MN5 and MN6 are gone with the cascode bias.
 Every mirror and RF device now keeps at least 157 mV over VDSAT at the five corners on the schematic and 167 mV with the core extracted (operating points of the ac deck at each corner, and the tone bench at 800 ns in ``signoff run``). The RF currents move by less than 3 % against the cascoded mirrors (ngspice runs of the ac deck at each corner, schematic).
 MN1 and MN3, the long lower devices of the reference stacks, run in triode by design and are left out of the margins.
+The smallest margin at the crossings is 75 mV, on MN2 at ff, 1.08 V, 85 C with wcs passives (``make crossings``, core extracted).
 
 Bias start-up
 -------------
@@ -132,6 +138,7 @@ With the core extracted, ``make crossings`` read S11 at -7.48 dB at ff, 1.32 V, 
 M1's input conductance is highest there, and the resonant Lg2 branch loads src most at the top of the band.
 Lg2 of 0.1 nH with L1 of 0.55 nH took that crossing to -8.07 dB and fast_cold to -8.67 dB, for 0.07 dB more noise figure at slow_hot_high_res (4.92 dB), from ngspice runs of the extracted ac and noise decks with the cells edited.
 Lg2 of 0.12 nH with L1 at 0.6 nH gave -7.93 dB and 4.92 dB, and L1 alone at 0.5 or 0.7 nH made S11 worse.
+It is the thinnest S11 margin anywhere, 1.07 dB, and every row is met at the crossings (doc/crossings.rst).
 
 Bias figures on the extracted core
 ----------------------------------
@@ -140,6 +147,31 @@ Extraction renumbers every finger, so probes such as ``@n.xlna.xcore.xm2...`` no
 The tone bench now prints every MOS finger's operating point with ``show`` at 800 ns, before its tone, and measure/bias.py groups the fingers by gate and diffusion nets against the schematic netlist.
 It prints the drain currents of M1, M2, M3 and Mb and the margin of vds over vdsat of every mirror and RF device, on the schematic and on the extracted core alike.
 The M1 and M2 channel-noise shares that the noise bench printed went with the probes.
+
+Typical targets of the first cut
+--------------------------------
+
+The first cut planned 15 mW at tt, coupling dividers D2 and D3 of at least 0.9, and M2 and M3 at 4.0 and 1.0 mA.
+The design runs M2 and M3 at 6.0 and 1.5 mA, because the noise figure at the slow, hot corners needed the summing transconductance, and draws 16.5 mW at tt (tone bench, ``signoff run``, extracted).
+With the core extracted D2 is 0.885 and D3 0.888 at tt, because the finger-by-finger devices show more gate capacitance than the schematic.
+We accept all three as they are. The specification's own power limit is 18 mW at tt, and the dividers are held through the gain and noise-figure rows they serve, which are met at every corner.
+
+Model IIP3 against the transistors
+----------------------------------
+
+The first fit of the model drove the core's cubic with the whole gate response of the circuit, which is the input match times the ratio of the RF transconductance to the DC fit's (about 1.3 at 7.4 GHz).
+That ratio comes from the sum node's swing fed back to the gates through Cgd, and it belongs to the linear term alone. Applied to the drive, it overstated the second-order products by its square and the third-order ones by its cube.
+The model then read an IIP3 of -8.29 dBm at tt against -6.29 dBm from the transistor two-tone, and -9.70 dBm at slow_cold (``signoff sim`` model, extracted core).
+The model now gives the ratio to the linear term only, and the products keep the DC fit's coefficients at the gate swings that the coupling ratios describe. It reads -6.39 dBm at tt against the transistors' -6.29 dBm, and -8.07 dBm at slow_cold.
+
+The model's two-tone levels are -40 and -35 dBm per tone, 10 dB under the transistor run's.
+At -30 and -25 dBm a buffer near triode already compresses, and the fundamental's slope fell to 0.6 to 0.8 dB per dB with the buffer's gate fed from the wrong replica.
+The transistor run stays at -30 and -25 dBm, because the third-order products at -40 dBm would be near the simulator's tolerance.
+Its IM3 slope is 2.90 at tt.
+
+The planted fault that moves a model figure was chosen from three slips, each run on the model at the corners of least margin.
+R_L drawn at half its width moved the IIP3 by 1 dB at slow_hot, and the buffer's gate fed from vb23 by 0.5 dB at the cold corners, so neither would be caught.
+The buffer's gate fed from vg1 runs Mb at twice its current density and takes the IIP3 to -12.7 to -14.6 dBm at the cold and high-resistance corners, so that slip is the planted fault.
 
 Bench and tool faults
 ---------------------
