@@ -162,7 +162,7 @@ Model IIP3 against the transistors
 The first fit of the model drove the core's cubic with the whole gate response of the circuit, which is the input match times the ratio of the RF transconductance to the DC fit's (about 1.3 at 7.4 GHz).
 That ratio comes from the sum node's swing fed back to the gates through Cgd, and it belongs to the linear term alone. Applied to the drive, it overstated the second-order products by its square and the third-order ones by its cube.
 The model then read an IIP3 of -8.29 dBm at tt against -6.29 dBm from the transistor two-tone, and -9.70 dBm at slow_cold (``signoff sim`` model, extracted core).
-The model now gives the ratio to the linear term only, and the products keep the DC fit's coefficients at the gate swings that the coupling ratios describe. It reads -6.39 dBm at tt against the transistors' -6.29 dBm, and -8.07 dBm at slow_cold.
+The model now gives the ratio to the linear term only, and the products keep the DC fit's coefficients at the gate swings that the coupling ratios describe. It reads -6.39 dBm at tt against the transistors' -6.29 dBm, and -8.06 dBm at slow_cold (``signoff run``, extracted core).
 
 The model's two-tone levels are -40 and -35 dBm per tone, 10 dB under the transistor run's.
 At -30 and -25 dBm a buffer near triode already compresses, and the fundamental's slope fell to 0.6 to 0.8 dB per dB with the buffer's gate fed from the wrong replica.

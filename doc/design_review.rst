@@ -125,7 +125,7 @@ Second review of the plan
      - The model's buffer is b1 v + b3 v^3, so the second-order product of M2 and M3 (0.4 GHz for tones at 7.4 and 7.8 GHz) cannot mix in the buffer into IM3, and the model's IIP3 reads high.
      - serious
      - The model's buffer carries a b2 v^2 term from the same DC sweep, and the model bench fails when its IIP3 exceeds the transistor two-tone result at tt by more than 1 dB.
-     - Comes with the model, and stands in signoff/pending until then.
+     - The model bench in ``signoff run`` prints both at tt: the model reads -6.39 dBm and the transistor two-tone -6.29 dBm, with the core extracted.
 
 Review of the first cut at the fifth corner
 -------------------------------------------

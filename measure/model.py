@@ -59,7 +59,8 @@ def run_deck(folder, name, text=None):
                 if re.search(r"\berror\b|aborted|too small|singular|no such vector", line, re.IGNORECASE)]
     if status != 0 or failures:
         raise BenchError(f"{name}: ngspice " + (f"exit {status}" if status else failures[0].strip()))
-    return dict((key, float(value)) for key, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    return {key: float(value) for key, value in re.findall(rf"^(\w+) = ({number})$", text, re.MULTILINE)}
 
 
 def printed(figures, name, deck):
