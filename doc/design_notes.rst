@@ -76,12 +76,56 @@ Input match loss
 
 The match was to have a loss of at most 1.08 across the band.
 With the coil model's Q of 8.4 at the band edges, the first cut's T that met S11 of -10 dB lost 1.15 at 3.1 GHz and 1.14 at 10.6 GHz, and the lowest loss we found, 1.08, came with an S11 of -6.5 dB.
-Since the fifth corner the match is an L-section (pad, series L1 of 0.6 nH, shunt Lsh of 3.5 nH at src), because L2 only added loss once M1 was narrowed.
-It loses 1.12 at 3.1 GHz and 1.15 at 10.6 GHz (``signoff run``, tt, schematic).
+From the fifth corner until the model was built, the match was an L-section (pad, series L1 of 0.6 nH, shunt Lsh of 3.5 nH at src), because L2 only added loss once M1 was narrowed.
+It lost 1.12 at 3.1 GHz and 1.15 at 10.6 GHz (``signoff run``, tt, schematic).
 We kept it, since S11 is a row and the loss is a budget, and the noise bench includes the match.
 On the cascade F = F_T + L_T (F_core - 1), a match at 1.15 instead of 1.08 leaves the core an excess noise factor of at most 2.05 at slow_hot (358 K) under the 5.5 dB limit, against 2.27 with a match at 1.08.
 With the core extracted it loses 1.12 at 3.1 GHz and 1.14 at 10.6 GHz (``signoff run``, tt).
 We accept the loss as it is, because the noise figure that the budget served is met at every corner with the core extracted.
+
+Match topology
+--------------
+
+The specification asks for a T network of coils, so the L-section did not meet it, however small L2's share of the loss.
+We put L2 back between the shunt coil's node (tap) and src, where the wiring from the pad side to M1's source runs anyway, and retuned L1.
+These points were run on the extracted ac and noise decks with the match cell edited, against the L-section's S11 of -8.67 dB at fast_cold and noise figure of 4.92 dB at slow_hot_high_res:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L1 (nH)
+     - Lsh (nH)
+     - L2 (nH)
+     - S11 at fast_cold (dB)
+     - noise figure at slow_hot_high_res (dB)
+   * - 0.55
+     - 3.5
+     - 0.2
+     - -7.74
+     - 5.25
+   * - 0.45
+     - 3.5
+     - 0.2
+     - -8.09
+     - 5.08
+   * - 0.4
+     - 3.5
+     - 0.15
+     - -8.03
+     - 4.96
+   * - 0.45
+     - 3.5
+     - 0.1
+     - -8.25
+     - 4.94
+   * - 0.5
+     - 3.5
+     - 0.1
+     - -8.49
+     - 4.99
+
+The T is built with L1 of 0.5 nH, Lsh of 3.5 nH and L2 of 0.1 nH, for the better S11 at the cold, fast corner.
+It costs 0.18 dB of S11 at fast_cold and 0.07 dB of noise figure at slow_hot_high_res against the L-section, and the worst mismatch sample there reads 5.10 dB (``signoff sim`` noise, extracted core).
 
 Buffer load resistor
 --------------------

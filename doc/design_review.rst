@@ -145,7 +145,7 @@ The first cut was reviewed there with ``signoff run`` and a one-point .noise bre
    * - F1
      - At slow_hot_high_res the noise figure was 5.52 dB at 10.6 GHz, and 7 of 10 mismatch samples missed 5.5 dB (worst 5.58 dB). M2's noise against a falling summing transconductance set it (F - 1 = 2.40, M2 1.08 of it).
      - serious
-     - M1 narrowed to 48 um, a 0.1 nH coil Lg2 in the M2 gate path, Lsh at 3.5 nH, L1 at 0.55 nH and L2 removed. With the core extracted the worst sample reads 4.88 dB at slow_hot and 5.02 dB at slow_hot_high_res (4.63 and 4.48 dB on the schematic).
+     - M1 narrowed to 48 um, a 0.1 nH coil Lg2 in the M2 gate path, Lsh at 3.5 nH, L1 at 0.55 nH and L2 removed (L2 of 0.1 nH and L1 of 0.5 nH since the model, so that the match is the specification's T). With the core extracted the worst sample reads 4.88 dB at slow_hot and 5.02 dB at slow_hot_high_res (4.63 and 4.48 dB on the schematic).
      - The nf and nf_mismatch rows at both slow, hot corners, on the extracted core (``signoff run``).
    * - F2
      - At 10.6 GHz (tt) the M3 path was 0.64 of the M2 path and lagged it by 63 degrees, which cost about 1.2 dB of summing gain. dcg carried about 150 fF.
