@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists model typical check test signoff plots clean
+.PHONY: all deps netlists model typical check test signoff plots datasheet clean
 
 all: deps netlists model layout typical
 
@@ -62,9 +62,13 @@ touchstone: netlists layout
 	done
 
 # reads the last signoff run of signoff/lna.toml, and the built core
-plots: layout-plot
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+plots: layout-plot datasheet
 	$(PYTHON) doc/plot_response.py
+
+# datasheet tables and plots, from the last signoff run of signoff/lna.toml
+datasheet:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ from wrdata import read_table, real_column  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_hot_high_res", "slow_cold", "fast_cold"]
 RUN = ROOT / "build" / "signoff" / "lna" / "spec"
+LIMITS = {"gain": 10, "s11": -7, "nf": 5.5}
 
 
 def curves(path, columns):
@@ -21,27 +22,38 @@ def curves(path, columns):
     return [row[0] / 1e9 for row in values], [real_column(header, values, column, path) for column in columns]
 
 
-def main():
-    figure, (gain_axis, s11_axis, nf_axis) = plt.subplots(1, 3, figsize=(10.5, 3.2))
-    for corner in CORNERS:
-        frequency, (gain, s11) = curves(RUN / "ac" / corner / "ac.dat", ["gain_db", "s11_db"])
-        gain_axis.plot(frequency, gain, label=corner)
-        s11_axis.plot(frequency, s11, label=corner)
-        frequency, (inoise,) = curves(RUN / "noise" / corner / "noise.dat", ["inoise_spectrum"])
-        nf_axis.plot(frequency, [noise_figure_db(value) for value in inoise], label=corner)
+# Each corner keeps its colour (C0, C1, ...) on every panel, so that other plots can add to them.
+def draw_corners(axes, corners, run=RUN):
+    gain_axis, s11_axis, nf_axis = axes
+    for index, corner in enumerate(corners):
+        colour = f"C{index}"
+        frequency, (gain, s11) = curves(run / "ac" / corner / "ac.dat", ["gain_db", "s11_db"])
+        gain_axis.plot(frequency, gain, color=colour, label=corner)
+        s11_axis.plot(frequency, s11, color=colour, label=corner)
+        frequency, (inoise,) = curves(run / "noise" / corner / "noise.dat", ["inoise_spectrum"])
+        nf_axis.plot(frequency, [noise_figure_db(value) for value in inoise], color=colour, label=corner)
 
-    # LIMITS AND BAND
-    gain_axis.axhline(10, color="black", linestyle="--", linewidth=0.8)
-    s11_axis.axhline(-7, color="black", linestyle="--", linewidth=0.8)
-    nf_axis.axhline(5.5, color="black", linestyle="--", linewidth=0.8)
-    for axis, label in ((gain_axis, "gain (dB)"), (s11_axis, "S11 (dB)"), (nf_axis, "noise figure (dB)")):
+
+def draw_limits(axes, limits=LIMITS):
+    gain_axis, s11_axis, nf_axis = axes
+    gain_axis.axhline(limits["gain"], color="black", linestyle="--", linewidth=0.8)
+    s11_axis.axhline(limits["s11"], color="black", linestyle="--", linewidth=0.8)
+    nf_axis.axhline(limits["nf"], color="black", linestyle="--", linewidth=0.8)
+    for axis, label in zip(axes, ("gain (dB)", "S11 (dB)", "noise figure (dB)")):
         axis.axvspan(3.1, 10.6, color="0.93")
-        axis.set_xlim(1, 20)
         axis.set_xlabel("frequency (GHz)")
         axis.set_ylabel(label)
         axis.grid(linewidth=0.3)
-    nf_axis.set_xlim(3.1, 10.6)
-    gain_axis.legend(fontsize=7)
+
+
+def main():
+    figure, axes = plt.subplots(1, 3, figsize=(10.5, 3.2))
+    draw_corners(axes, CORNERS)
+    draw_limits(axes)
+    for axis in axes:
+        axis.set_xlim(1, 20)
+    axes[2].set_xlim(3.1, 10.6)
+    axes[0].legend(fontsize=7)
 
     figure.suptitle("signoff run, core extracted, five corners (doc/plot_response.py)", fontsize=9)
     figure.tight_layout()

@@ -27,6 +27,8 @@ Every device is a 1.2 V sg13_lv MOS, and every stage is biased from one 10 uA re
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the operating conditions, every row of the specification at every corner from the last `signoff run`, and what changed from the published design.
+
 The core (M1, M2, M3, the mirrors and the replicas) is drawn in Magic and extracted with its wiring capacitance. The match, the passives, the coils and the buffer are simulated from their schematics, with the estimated wire loads of spice/wires.spice outside the core.
 Every extracted figure below comes from `signoff run signoff/lna.toml`, with the core's layout as committed. The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner CORNER --schematic` on the same circuit, where the core's own wiring is left out and only the loads outside it remain.
 The corners are those of the specification's limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, low-resistance passives), slow_hot_high_res (ss, 1.08 V, 85 C, high-resistance resistors), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C, high-resistance passives).
@@ -83,6 +85,7 @@ make            # install what is missing, build the netlists and the layout, pr
 make check      # pytest, then signoff run on every configuration in signoff/
 make layout     # draw the core into build/layout/lna_core.gds
 make plots      # response plot from the last signoff run, and the layout plot
+make datasheet  # the datasheet's results table, comparison table and plots from the last signoff run
 make touchstone # S-parameters at every corner, core extracted, into build/sparam/*.s2p
 make crossings  # the benches at the corner crossings, outside CI, into doc/crossings.rst
 make cancellation # noise figure against the cancellation ratio, schematic core at tt, outside CI, into doc/cancellation.rst
@@ -99,7 +102,7 @@ The project needs these on PATH or under PDK_ROOT:
 - Magic, which draws the core from layout/lna_core.tcl with the PDK's device generators, and the klayout Python module ($PYTHON_EXE), which adds the EXTBlock layer that Magic leaves out over the rppd resistor and draws the layout plot.
 - tclsh, for `make crossings` and `make cancellation`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under PDK_ROOT.
-- python3 with pytest (requirements.txt). `make plots` and `make cancellation` also need matplotlib, which they install when it is missing.
+- python3 with pytest (requirements.txt). `make plots`, `make datasheet` and `make cancellation` also need matplotlib, which they install when it is missing.
 
 ## Contents
 
@@ -113,4 +116,4 @@ The project needs these on PATH or under PDK_ROOT:
 | scripts/ | the corner-crossing runner and the cancellation-ratio sweep |
 | signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, and the pending list |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
-| doc/ | design review table, design notes, crossing results, the cancellation-ratio sweep, the Touchstone files, and the plots with their generators |
+| doc/ | datasheet, design review table, design notes, crossing results, the cancellation-ratio sweep, the Touchstone files, and the plots with their generators |
