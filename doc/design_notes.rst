@@ -182,7 +182,7 @@ With the core extracted, ``make crossings`` read S11 at -7.48 dB at ff, 1.32 V, 
 M1's input conductance is highest there, and the resonant Lg2 branch loads src most at the top of the band.
 Lg2 of 0.1 nH with L1 of 0.55 nH took that crossing to -8.07 dB and fast_cold to -8.67 dB, for 0.07 dB more noise figure at slow_hot_high_res (4.92 dB), from ngspice runs of the extracted ac and noise decks with the cells edited.
 Lg2 of 0.12 nH with L1 at 0.6 nH gave -7.93 dB and 4.92 dB, and L1 alone at 0.5 or 0.7 nH made S11 worse.
-It is the thinnest S11 margin anywhere, 1.07 dB, and every row is met at the crossings (doc/crossings.rst).
+With the T match (L2 of 0.1 nH, L1 of 0.5 nH) it reads -7.79 dB, still the thinnest S11 margin anywhere at 0.79 dB, and every row is met at the crossings (``make crossings`` on commit 9ee4c93, doc/crossings.rst).
 
 Bias figures on the extracted core
 ----------------------------------
