@@ -94,3 +94,12 @@ cancellation: netlists layout
 	PYTHON=$(PYTHON) tclsh scripts/cancellation.tcl
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_cancellation.py
+
+# model bench at every corner, core extracted, outside CI
+.PHONY: linearity sweeps
+linearity: netlists model layout
+	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl linearity
+
+sweeps: netlists model layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl sweeps

@@ -86,6 +86,8 @@ make plots      # response plot from the last signoff run, and the layout plot
 make touchstone # S-parameters at every corner, core extracted, into build/sparam/*.s2p
 make crossings  # the benches at the corner crossings, outside CI, into doc/crossings.rst
 make cancellation # noise figure against the cancellation ratio, schematic core at tt, outside CI, into doc/cancellation.rst
+make linearity  # transistor two-tone beside the model's IIP3 at every corner, core extracted, outside CI, into doc/linearity.rst
+make sweeps     # the model's IIP3 and P1dB across the band at every corner, outside CI, into doc/model_sweeps.rst and .png
 ```
 
 `make` runs each bench once at tt through `signoff sim`. `make check` is the test command that CI runs (.ci/run).
@@ -97,9 +99,9 @@ The project needs these on PATH or under PDK_ROOT:
 - `signoff`, the sign-off command. It judges each row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - xschem, which netlists the leaf cells into build/xschem.
 - Magic, which draws the core from layout/lna_core.tcl with the PDK's device generators, and the klayout Python module ($PYTHON_EXE), which adds the EXTBlock layer that Magic leaves out over the rppd resistor and draws the layout plot.
-- tclsh, for `make crossings` and `make cancellation`.
+- tclsh, for `make crossings`, `make cancellation`, `make linearity` and `make sweeps`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under PDK_ROOT.
-- python3 with pytest (requirements.txt). `make plots` and `make cancellation` also need matplotlib, which they install when it is missing.
+- python3 with pytest (requirements.txt). `make plots`, `make cancellation` and `make sweeps` also need matplotlib, which they install when it is missing.
 
 ## Contents
 
@@ -110,7 +112,7 @@ The project needs these on PATH or under PDK_ROOT:
 | layout/ | the core's Magic script and its GDS post-step |
 | benches/ | ngspice testbenches ac, noise, sparam, tone and pulse |
 | measure/ | post-processing of the noise, S-parameter and tone benches, and the Touchstone writer |
-| scripts/ | the corner-crossing runner and the cancellation-ratio sweep |
+| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, and the linearity runs of the model bench |
 | signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, and the pending list |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
-| doc/ | design review table, design notes, crossing results, the cancellation-ratio sweep, the Touchstone files, and the plots with their generators |
+| doc/ | design review table, design notes, crossing results, the cancellation-ratio sweep, the linearity results at the corners, the Touchstone files, and the plots with their generators |
