@@ -83,7 +83,7 @@ def main():
     for axis in (iip3_axis, p1db_axis):
         axis.set_xlim(3.0, 10.7)
         axis.grid(linewidth=0.3)
-    iip3_axis.legend(fontsize=8, ncol=2, loc="lower right")
+    p1db_axis.legend(fontsize=8, ncol=2, loc="lower right")
 
     figure.suptitle(f"Verilog-A model fitted from the extracted core at each corner\n"
                     f"{arguments.run} (doc/plot_model_sweeps.py)", fontsize=9)
