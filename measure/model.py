@@ -27,7 +27,7 @@ ZT_ORDER = (3, 4)                       # zeros and poles of the sum-to-gate res
 ZT_ERROR = 0.15                         # largest fit error allowed, of the largest response
 COMPRESSION_LEVELS = numpy.arange(-30.0, 6.0, 1.0)
 BAND_PAIRS = [(3.1e9 + 0.5e9 * step, 3.5e9 + 0.5e9 * step) for step in range(15)] + [(10.2e9, 10.6e9)]
-TRANSISTOR_MARGIN = 1.0                 # dB the model may read above the transistors at tt
+TRANSISTOR_MARGIN = 1.0                 # dB the model may read above the transistor two-tone
 MIXER = (2e3, 100e-15)
 
 SETTLE = 2e-9
