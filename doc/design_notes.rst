@@ -80,7 +80,7 @@ From the fifth corner until the model was built, the match was an L-section (pad
 It lost 1.12 at 3.1 GHz and 1.15 at 10.6 GHz (``signoff run``, tt, schematic).
 We kept it, since S11 is a row and the loss is a budget, and the noise bench includes the match.
 On the cascade F = F_T + L_T (F_core - 1), a match at 1.15 instead of 1.08 leaves the core an excess noise factor of at most 2.05 at slow_hot (358 K) under the 5.5 dB limit, against 2.27 with a match at 1.08.
-With the core extracted it loses 1.12 at 3.1 GHz and 1.14 at 10.6 GHz (``signoff run``, tt).
+With the core extracted the L-section lost 1.12 at 3.1 GHz and 1.14 at 10.6 GHz, and the T that replaced it (see below) loses 1.12 and 1.15 (``signoff run``, tt).
 We accept the loss as it is, because the noise figure that the budget served is met at every corner with the core extracted.
 
 Match topology
@@ -206,7 +206,7 @@ Model IIP3 against the transistors
 The first fit of the model drove the core's cubic with the whole gate response of the circuit, which is the input match times the ratio of the RF transconductance to the DC fit's (about 1.3 at 7.4 GHz).
 That ratio comes from the sum node's swing fed back to the gates through Cgd, and it belongs to the linear term alone. Applied to the drive, it overstated the second-order products by its square and the third-order ones by its cube.
 The model then read an IIP3 of -8.29 dBm at tt against -6.29 dBm from the transistor two-tone, and -9.70 dBm at slow_cold (``signoff sim`` model, extracted core).
-The model now gives the ratio to the linear term only, and the products keep the DC fit's coefficients at the gate swings that the coupling ratios describe. It reads -6.39 dBm at tt against the transistors' -6.29 dBm, and -8.06 dBm at slow_cold (``signoff run``, extracted core).
+The model now gives the ratio to the linear term only, and the products keep the DC fit's coefficients at the gate swings that the coupling ratios describe. It read -6.39 dBm at tt against the transistors' -6.29 dBm, and -8.06 dBm at slow_cold (``signoff run``, extracted core, with the L-section match). With the T match it reads -6.29 dBm at tt against the transistors' -6.23 dBm, and -7.93 dBm at slow_cold.
 
 The model's two-tone levels are -40 and -35 dBm per tone, 10 dB under the transistor run's.
 At -30 and -25 dBm a buffer near triode already compresses, and the fundamental's slope fell to 0.6 to 0.8 dB per dB with the buffer's gate fed from the wrong replica.

@@ -125,7 +125,7 @@ Second review of the plan
      - The model's buffer is b1 v + b3 v^3, so the second-order product of M2 and M3 (0.4 GHz for tones at 7.4 and 7.8 GHz) cannot mix in the buffer into IM3, and the model's IIP3 reads high.
      - serious
      - The model's buffer carries a b2 v^2 term from the same DC sweep, and the model bench fails when its IIP3 exceeds the transistor two-tone result at tt by more than 1 dB.
-     - The model bench in ``signoff run`` prints both at tt: the model reads -6.39 dBm and the transistor two-tone -6.29 dBm, with the core extracted.
+     - The model bench in ``signoff run`` prints both at tt: the model reads -6.29 dBm and the transistor two-tone -6.23 dBm, with the core extracted. ``make linearity`` runs the transistor two-tone at every corner (doc/linearity.rst).
 
 Review of the first cut at the fifth corner
 -------------------------------------------
@@ -145,7 +145,7 @@ The first cut was reviewed there with ``signoff run`` and a one-point .noise bre
    * - F1
      - At slow_hot_high_res the noise figure was 5.52 dB at 10.6 GHz, and 7 of 10 mismatch samples missed 5.5 dB (worst 5.58 dB). M2's noise against a falling summing transconductance set it (F - 1 = 2.40, M2 1.08 of it).
      - serious
-     - M1 narrowed to 48 um, a 0.1 nH coil Lg2 in the M2 gate path, Lsh at 3.5 nH, L1 at 0.55 nH and L2 removed (L2 of 0.1 nH and L1 of 0.5 nH since the model, so that the match is the specification's T). With the core extracted the worst sample reads 4.88 dB at slow_hot and 5.02 dB at slow_hot_high_res (4.63 and 4.48 dB on the schematic).
+     - M1 narrowed to 48 um, a 0.1 nH coil Lg2 in the M2 gate path, Lsh at 3.5 nH, L1 at 0.55 nH and L2 removed (L2 of 0.1 nH and L1 of 0.5 nH since the model, so that the match is the specification's T). With the core extracted the worst sample reads 4.88 dB at slow_hot and 5.02 dB at slow_hot_high_res (4.63 and 4.48 dB on the schematic), and 4.96 and 5.10 dB with the T match.
      - The nf and nf_mismatch rows at both slow, hot corners, on the extracted core (``signoff run``).
    * - F2
      - At 10.6 GHz (tt) the M3 path was 0.64 of the M2 path and lagged it by 63 degrees, which cost about 1.2 dB of summing gain. dcg carried about 150 fF.
