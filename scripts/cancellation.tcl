@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] common.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -33,19 +34,6 @@ if {![file exists $spiceinit]} {fail "no $spiceinit"}
 # The kit's .spiceinit loads the OSDI models through $PDK, and the machine
 # sets PDK to another kit, so every run gets it here.
 set env(PDK) ihp-sg13g2
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # TEMPLATES
 # signoff sim writes the decks with the models, corner and cells inlined.
@@ -277,32 +265,6 @@ foreach entry $points {
 spill $points_table "[join $csv \n]\n"
 
 # TABLE
-proc simple_table {heading rows} {
-    set widths {}
-    foreach cell $heading {lappend widths [string length $cell]}
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $index]} {
-                lset widths $index [string length $cell]
-            }
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {lappend rule [string repeat = $width]}
-    set rule [join $rule "  "]
-    set lines [list $rule]
-    foreach row [list $heading {*}$rows] {
-        set text {}
-        foreach cell $row width $widths {lappend text [format %-*s $width $cell]}
-        lappend lines [string trimright [join $text "  "]]
-        if {$row eq $heading} {lappend lines $rule}
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 set heading [list "R1 scale" "l (um)" "R1 (ohm)" "M1 (mA)" "dcg (V)" "gm2 (mS)" "gm3 (mS)" \
     "D2" "D3" "CR" "NF ${spot_ghz} GHz (dB)" "NF highest (dB)" "at (GHz)" "gain lowest (dB)"]
 set rows {}

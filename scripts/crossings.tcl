@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] common.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -35,19 +36,6 @@ set models [file join $kit models]
 # The kit's .spiceinit loads the OSDI models through $PDK, and the machine
 # sets PDK to another kit, so every run gets it here.
 set env(PDK) ihp-sg13g2
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # TOML READER
 # Covers what the signoff files use: tables, arrays of tables and values on

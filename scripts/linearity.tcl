@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] common.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -12,19 +13,6 @@ if {[info exists env(PYTHON)]} {set python $env(PYTHON)}
 proc fail {message} {
     puts stderr "linearity: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # MODE
@@ -152,32 +140,6 @@ proc ghz {value} {
     return [format %.1f $value]
 }
 
-proc simple_table {heading rows} {
-    set widths {}
-    foreach cell $heading {lappend widths [string length $cell]}
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $index]} {
-                lset widths $index [string length $cell]
-            }
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {lappend rule [string repeat = $width]}
-    set rule [join $rule "  "]
-    set lines [list $rule]
-    foreach row [list $heading {*}$rows] {
-        set text {}
-        foreach cell $row width $widths {lappend text [format %-*s $width $cell]}
-        lappend lines [string trimright [join $text "  "]]
-        if {$row eq $heading} {lappend lines $rule}
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 # BAND POINTS
 # The tone pairs and compression frequencies that measure/model.py sweeps
 set spec_pair {7.4 7.8}
@@ -193,6 +155,27 @@ for {set step 0} {$step < 16} {incr step} {
 }
 set compression_frequencies [lsort -real $compression_frequencies]
 
+# Reads one column of a model CSV by its point, a tone pair or a frequency,
+# and checks that every expected point is there exactly once.
+proc read_points {path heading points key column} {
+    set name [file tail $path]
+    set found {}
+    set values {}
+    foreach row [read_csv $path $heading] {
+        set point [lmap index $key {ghz [lindex $row $index]}]
+        if {$point in $found} {error "$name holds [join $point { and }] GHz twice"}
+        lappend found $point
+        dict set values $point [lindex $row $column]
+    }
+    foreach point $points {
+        if {$point ni $found} {error "$name has no point at [join $point { and }] GHz"}
+    }
+    if {[llength $found] != [llength $points]} {
+        error "$name holds [llength $found] points, not [llength $points]"
+    }
+    return $values
+}
+
 # Reads one corner's copied run into result(CORNER,...), or raises an error
 # that names what is missing.
 proc read_run {corner dir} {
@@ -205,35 +188,12 @@ proc read_run {corner dir} {
     }
     if {$mode ne "sweeps"} return
 
-    set rows [read_csv [file join $dir model_band.csv] f1_ghz,f2_ghz,iip3_dbm,iip3_lower_dbm,iip3_upper_dbm]
-    set found {}
-    foreach row $rows {
-        set pair [list [ghz [lindex $row 0]] [ghz [lindex $row 1]]]
-        if {$pair in $found} {error "model_band.csv holds the pair $pair twice"}
-        lappend found $pair
-        set result($corner,iip3,$pair) [lindex $row 2]
-    }
-    foreach pair $band_pairs {
-        if {$pair ni $found} {error "model_band.csv has no tone pair at [join $pair { and }] GHz"}
-    }
-    if {[llength $found] != [llength $band_pairs]} {
-        error "model_band.csv holds [llength $found] tone pairs, not [llength $band_pairs]"
-    }
-
-    set rows [read_csv [file join $dir model_compression.csv] frequency_ghz,p1db_dbm]
-    set found {}
-    foreach row $rows {
-        set frequency [ghz [lindex $row 0]]
-        if {$frequency in $found} {error "model_compression.csv holds $frequency GHz twice"}
-        lappend found $frequency
-        set result($corner,p1db,$frequency) [lindex $row 1]
-    }
-    foreach frequency $compression_frequencies {
-        if {$frequency ni $found} {error "model_compression.csv has no point at $frequency GHz"}
-    }
-    if {[llength $found] != [llength $compression_frequencies]} {
-        error "model_compression.csv holds [llength $found] frequencies, not [llength $compression_frequencies]"
-    }
+    set values [read_points [file join $dir model_band.csv] f1_ghz,f2_ghz,iip3_dbm,iip3_lower_dbm,iip3_upper_dbm \
+        $band_pairs {0 1} 2]
+    dict for {pair value} $values {set result($corner,iip3,$pair) $value}
+    set values [read_points [file join $dir model_compression.csv] frequency_ghz,p1db_dbm \
+        $compression_frequencies {0} 1]
+    dict for {frequency value} $values {set result($corner,p1db,$frequency) $value}
 
     # The tables are rounded to 0.1 mdB, so the printed figures must agree
     # with them to 1 mdB or the files are not from this run.
