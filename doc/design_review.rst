@@ -41,7 +41,7 @@ Review of the plan
      - The first slow corner paired ss with high-resistance passives and was not the corner of lowest gain.
      - serious
      - The locked corners pair slow_hot with bcs passives and fast_cold with wcs passives.
-     - signoff run at the four locked corners. ``make crossings`` runs the other pairings and writes doc/crossings.rst. ``make linearity`` runs the transistor two-tone at every corner and writes doc/linearity.rst. At fast_cold it reads -7.20 dBm against the model's -8.03 dBm.
+     - signoff run at the four locked corners. ``make crossings`` runs the other pairings and writes doc/crossings.rst. ``make linearity`` runs the transistor two-tone at every corner and writes doc/linearity.rst. At fast_cold it reads -7.14 dBm against the model's -7.91 dBm.
    * - R6
      - R_L of 60 to 100 ohm broke the 0.35 V drop limit, and the buffer's noise term was 0.18 to 0.8, not 0.05.
      - serious
