@@ -66,9 +66,12 @@ plots: layout-plot datasheet
 	$(PYTHON) doc/plot_response.py
 
 # datasheet tables and plots, from the last signoff run of signoff/lna.toml
-datasheet:
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+datasheet: matplotlib
 	$(PYTHON) doc/datasheet.py
+
+.PHONY: matplotlib
+matplotlib:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 clean:
 	rm -rf build
@@ -89,14 +92,13 @@ layout-plot: layout
 
 # every bench but pulse at the corner crossings, outside CI
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	tclsh scripts/crossings.tcl
 
 # noise figure against the cancellation ratio, schematic core at tt, outside CI
 .PHONY: cancellation
-cancellation: netlists layout
+cancellation: netlists layout matplotlib
 	PYTHON=$(PYTHON) tclsh scripts/cancellation.tcl
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_cancellation.py
 
 # model bench at every corner, core extracted, outside CI
@@ -104,6 +106,5 @@ cancellation: netlists layout
 linearity: netlists model layout
 	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl linearity
 
-sweeps: netlists model layout
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+sweeps: netlists model layout matplotlib
 	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl sweeps

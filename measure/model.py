@@ -10,6 +10,7 @@ import numpy
 
 import iip3
 import model_fit
+import nf
 from model_fit import FitError
 from wrdata import TableError, complex_column, read_table, real_column
 
@@ -40,7 +41,7 @@ class BenchError(Exception):
 
 
 def emf_amplitude(dbm):
-    return math.sqrt(8 * model_fit.RS * 1e-3 * 10 ** (dbm / 10))
+    return math.sqrt(8 * nf.RS * 1e-3 * 10 ** (dbm / 10))
 
 
 # SIMULATION
@@ -115,13 +116,13 @@ def fit(folder):
         raise FitError(f"the sum-to-gate response fits to {error:.3f} of its peak, more than {ZT_ERROR}")
     rin = model_fit.input_resistance(at_frequency(frequency, rfin, CENTRE))
     band = (frequency >= BAND[0] * 0.999) & (frequency <= BAND[1] * 1.001)
-    model_input = 2 * rin / (rin + model_fit.RS)
+    model_input = 2 * rin / (rin + nf.RS)
     gin, fzero, fpole, drive_error = model_fit.shelf(frequency[band], numpy.abs(src[band]) / model_input)
     ratio = -(gb / src) / transimpedance / a[0]
     grf, frf_zero, frf_pole, ratio_error = model_fit.shelf(frequency[band], numpy.abs(ratio[band]))
 
     rout, cout, output_error = model_fit.output_network(frequency[band], -(out / gb)[band] / b[0], *MIXER)
-    noise_factor = 1 + input_noise ** 2 / (4 * model_fit.BOLTZMANN * model_fit.T0 * model_fit.RS)
+    noise_factor = nf.noise_factor(input_noise)
 
     parameters = {
         "rin": rin, "in2": model_fit.input_noise(noise_factor),

@@ -2,9 +2,8 @@ import math
 
 import numpy
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-RS = 50.0
+from nf import BOLTZMANN, RS, T0
+
 FNORM = 10e9
 
 

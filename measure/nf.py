@@ -10,9 +10,12 @@ BAND_LOW, BAND_HIGH = 3.1e9, 10.6e9
 
 
 # The deck's source resistor is noiseless, so the 290 K source noise is added here
+def noise_factor(inoise):
+    return 1 + inoise ** 2 / (4 * BOLTZMANN * T0 * RS)
+
+
 def noise_figure_db(inoise):
-    source = 4 * BOLTZMANN * T0 * RS
-    return 10 * math.log10(1 + inoise ** 2 / source)
+    return 10 * math.log10(noise_factor(inoise))
 
 
 def band_figures(path):

@@ -196,18 +196,8 @@ proc post {args} {
     return $text
 }
 
-# Every figure must be printed once or more, and the last print must be a
-# finite number.
 proc figure {text name where} {
-    set value ""
-    set found 0
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $line -> value]} {set found 1}
-    }
-    if {!$found} {fail "$where: no $name printed"}
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        fail "$where: $name printed as '$value'"
-    }
+    if {[catch {printed_figure $text $name} value]} {fail "$where: $value"}
     return $value
 }
 

@@ -14,6 +14,22 @@ proc spill {path text} {
     close $channel
 }
 
+# PRINTED FIGURES
+# A figure is the last value printed under its name, and it must be a
+# finite number.
+proc printed_figure {text name} {
+    set value ""
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $line -> value]} {set found 1}
+    }
+    if {!$found} {error "no $name printed"}
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "$name printed as '$value'"
+    }
+    return $value
+}
+
 # RESTRUCTUREDTEXT SIMPLE TABLE
 proc simple_table {heading rows} {
     set widths {}

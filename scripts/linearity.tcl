@@ -101,21 +101,6 @@ set short_tree "commit $commit"
 if {[llength $changed]} {append short_tree " with uncommitted changes"}
 
 # FIGURES AND TABLES
-# A figure is the last value printed under its name, and it must be a
-# finite number.
-proc figure {text name} {
-    set value ""
-    set found 0
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $line -> value]} {set found 1}
-    }
-    if {!$found} {error "no $name in command.log"}
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "$name printed as '$value'"
-    }
-    return $value
-}
-
 proc read_csv {path heading} {
     if {![file exists $path]} {error "no [file tail $path] in the run folder"}
     set lines [split [string trim [slurp $path]] \n]
@@ -184,7 +169,7 @@ proc read_run {corner dir} {
     if {![file exists $log]} {error "no command.log in the run folder"}
     set text [slurp $log]
     foreach name $required {
-        set result($corner,$name) [figure $text $name]
+        set result($corner,$name) [printed_figure $text $name]
     }
     if {$mode ne "sweeps"} return
 
