@@ -13,11 +13,11 @@ all: deps netlists model layout typical
 
 deps:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in xschem ngspice magic openvaf signoff; do \
+	@for tool in xschem ngspice magic openvaf signoff yosys iverilog vvp tclsh; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/seq/lna_seq.spice
 
 # xschem finds the project's own symbols only from the schematic's folder
 build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/xschemrc
@@ -25,6 +25,22 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/xschemrc
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
+
+# SEQUENCER
+# The gate-level netlist, as kit standard cells, for the decks that simulate
+# the sequencer in ngspice
+build/seq/lna_seq.v: rtl/lna_seq.sv scripts/synth_seq.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
+
+build/seq/lna_seq.spice: build/seq/lna_seq.v scripts/verilog_spice.py
+	$(PYTHON) scripts/verilog_spice.py $< -o $@
+
+# the logic bench and reset test in Icarus, as signoff runs them
+.PHONY: logic
+logic:
+	tclsh tb/logic.tcl
 
 model: build/model/lna.osdi
 
