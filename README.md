@@ -98,6 +98,7 @@ make crossings  # the benches at the corner crossings, outside CI, into doc/cros
 make cancellation # noise figure against the cancellation ratio, schematic core at tt, outside CI, into doc/cancellation.rst
 make linearity  # transistor two-tone beside the model's IIP3 at every corner, core extracted, outside CI, into doc/linearity.rst
 make sweeps     # the model's IIP3 and P1dB across the band at every corner, outside CI, into doc/model_sweeps.rst and .png
+make logic      # the sequencer's bench and reset test in Icarus, as the logic bench of signoff runs them
 ```
 
 `make` runs each bench once at tt through `signoff sim`. `make check` is the test command that CI runs (.ci/run).
@@ -109,7 +110,8 @@ The project needs these on PATH or under PDK_ROOT:
 - `signoff`, the sign-off command. It judges each row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - xschem, which netlists the leaf cells into build/xschem.
 - Magic, which draws the core from layout/lna_core.tcl with the PDK's device generators, and the klayout Python module ($PYTHON_EXE), which adds the EXTBlock layer that Magic leaves out over the rppd resistor and draws the layout plot.
-- tclsh, for `make crossings`, `make cancellation`, `make linearity` and `make sweeps`.
+- tclsh, for the logic bench, `make crossings`, `make cancellation`, `make linearity` and `make sweeps`.
+- Icarus Verilog (iverilog and vvp), which runs the sequencer's bench, and Yosys with read_slang, which synthesises the sequencer into kit standard cells. CI installs iverilog with apt when it is missing.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under PDK_ROOT.
 - OpenVAF, which compiles the Verilog-A model.
 - python3 with pytest and numpy (requirements.txt). `make plots`, `make datasheet`, `make cancellation` and `make sweeps` also need matplotlib, which they install when it is missing.
@@ -121,10 +123,12 @@ The project needs these on PATH or under PDK_ROOT:
 | xschem/ | leaf cells lna_core, lna_passive, lna_match and lna_buffer, and the coil symbol |
 | spice/ | top level (lna.spice), lumped coil model and estimated wire loads |
 | layout/ | the core's Magic script and its GDS post-step |
+| rtl/ | the power-down sequencer (lna_seq) |
+| tb/ | the sequencer's self-checking bench with its model of the analog wake-up, its reset test, and the script that runs both |
 | benches/ | ngspice testbenches ac, noise, sparam, tone and pulse, the transistor two-tone, and the block decks that the model is fitted from |
 | model/ | the Verilog-A model, compiled by `make model` with OpenVAF into build/model/lna.osdi |
 | measure/ | post-processing of the noise, S-parameter and tone benches, the IIP3 extraction, the model fit and its bench, and the Touchstone writer |
-| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, and the linearity runs of the model bench |
+| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, the linearity runs of the model bench, and the sequencer's synthesis and its conversion to a SPICE subcircuit |
 | signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, and the pending list |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
 | doc/ | datasheet, design review table, design notes, crossing results, the cancellation-ratio sweep, the linearity results at the corners, the Touchstone files, and the plots with their generators |
