@@ -12,8 +12,8 @@ module lna_seq #(
 );
 
     localparam int COUNT_WIDTH = $clog2(N_FAST + N_SETTLE);
-    localparam int FAST_END = N_FAST - 1;
-    localparam int SETTLE_END = N_FAST + N_SETTLE - 1;
+    localparam logic [COUNT_WIDTH-1:0] FAST_END = N_FAST - 1;
+    localparam logic [COUNT_WIDTH-1:0] SETTLE_END = N_FAST + N_SETTLE - 1;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -58,8 +58,8 @@ module lna_seq #(
             count <= '0;
         end else begin
             on <= en_q;
-            fast <= en_q & (!on | (fast & count != COUNT_WIDTH'(FAST_END)));
-            ready <= en_q & (ready | count == COUNT_WIDTH'(SETTLE_END));
+            fast <= en_q & (!on | (fast & count != FAST_END));
+            ready <= en_q & (ready | count == SETTLE_END);
             count <= (en_q & on & !ready) ? count + 1'b1 : '0;
         end
 

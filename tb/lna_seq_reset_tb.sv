@@ -9,14 +9,16 @@ module lna_seq_reset_tb;
     int   unknown = 0;
     int   samples = 0;
 
-    lna_seq dut (.*);
+    lna_seq dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .ready(ready)
+    );
 
     task automatic sample(input string what);
         samples++;
-        if ($isunknown(on)) unknown++;
-        if ($isunknown(fast)) unknown++;
-        if ($isunknown(ready)) unknown++;
-        if ($isunknown({on, fast, ready}))
+        if (^on === 1'bx) unknown++;
+        if (^fast === 1'bx) unknown++;
+        if (^ready === 1'bx) unknown++;
+        if (^{on, fast, ready} === 1'bx)
             $display("%0.3f ns: %s: on fast ready = %b %b %b", $realtime, what, on, fast, ready);
     endtask
 

@@ -19,15 +19,22 @@ module lna_seq_tb;
     int    checks = 0;
     string scenario = "power-up";
 
-    lna_seq #(.N_FAST(N_FAST), .N_SETTLE(N_SETTLE)) dut (.*);
+    lna_seq #(.N_FAST(N_FAST), .N_SETTLE(N_SETTLE)) dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .ready(ready)
+    );
 
-    wake_model wake (.on, .fast, .ready, .settled, .errors(model_errors));
+    wake_model wake (
+        .on(on), .fast(fast), .ready(ready), .settled(settled), .errors(model_errors)
+    );
 
     always #(PERIOD / 2) clk = !clk;
 
     // REFERENCE
-    // The table says the outputs depend only on how many edges in a row the
-    // state has seen en_q high, counted from the edge after the enable flop.
+    // When the enable flop samples en high at edge E, on and fast rise at
+    // E + 1, fast falls at E + 1 + N_FAST and ready rises at
+    // E + 1 + N_FAST + N_SETTLE. A low en sampled at E clears every output at
+    // E + 1. So the outputs follow from how many edges in a row the state has
+    // seen en_q high.
     logic ref_sync = 1'b0;
     logic ref_reset_n = 1'b0;
     logic ref_en_q = 1'b0;
