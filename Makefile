@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := lna_core lna_passive lna_match lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tone pulse model
+BENCHES := ac noise sparam tone pulse model wake logic
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -80,6 +80,7 @@ touchstone: netlists layout
 # reads the last signoff run of signoff/lna.toml, and the built core
 plots: layout-plot datasheet
 	$(PYTHON) doc/plot_response.py
+	$(PYTHON) doc/plot_wake.py
 
 # datasheet tables and plots, from the last signoff run of signoff/lna.toml
 datasheet: matplotlib
@@ -124,3 +125,9 @@ linearity: netlists model layout
 
 sweeps: netlists model layout matplotlib
 	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl sweeps
+
+# the wake bench where leakage is highest and with the supplies apart, outside CI
+.PHONY: wake-crossings
+wake-crossings: netlists layout
+	@for corner in ff_hot_high dvdd_low dvdd_high; do \
+	  signoff sim scripts/wake_crossings.toml wake --corner $$corner || exit 1; done

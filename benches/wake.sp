@@ -11,10 +11,11 @@ LNA wake-up from power-down, sequencer and analog together
 .param drop=120
 .param launch_2=130
 .param t_end=1500n
+.param dvdd_offset=0
 
 * SUPPLIES
 Vdd vdd 0 pwl(0 0 100n {vdd})
-Vdvdd dvdd 0 pwl(0 0 100n {vdd})
+Vdvdd dvdd 0 pwl(0 0 100n {vdd + dvdd_offset})
 Vbench bench 0 pwl(0 0 100n {vdd})
 
 * REFERENCE ON ITS OWN SOURCE
