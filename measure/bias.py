@@ -7,10 +7,10 @@ from wrdata import TableError, run_post_script
 LEFT_OUT = {"mn1", "mn3"}
 
 # switches, pulls, receivers and fast-start devices, on in triode or off in the on state
-LEFT_OUT |= {"mn5", "mn6", "mnd", "mnds", "mpu", "mnu1", "mnu2", "mnu3", "mpb", "mpbs", "mnb", "mnbs"}
+LEFT_OUT |= {"mn5", "mn6", "mnd", "mpu", "mnu1", "mnu2", "mnu3", "mpb", "mpbs", "mnb", "mnbs"}
 LEFT_OUT |= {f"m{kind}{index}" for kind in ("pf", "ps", "ns") for index in (4, 6, 8)}
 LEFT_OUT |= {f"mrf{index}" for index in (1, 2, 3)}
-LEFT_OUT |= {f"m{kind}r{index}" for kind in "np" for index in range(1, 6)}
+LEFT_OUT |= {f"m{kind}r{index}" for kind in "np" for index in range(1, 7)}
 CURRENTS = {"m1": "id_m1_ma", "m2": "id_m2_ma", "m3": "id_m3_ma", "mb": "id_mb_ma"}
 
 

@@ -12,6 +12,7 @@ C {ipin.sym} -600 -240 0 0 {name=p5 lab=g3}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=sum}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=vb23}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=vbb}
+C {iopin.sym} -700 -120 0 0 {name=p14 lab=gb}
 C {ipin.sym} -600 -80 0 0 {name=p9 lab=iref}
 C {ipin.sym} -600 40 0 0 {name=p12 lab=on}
 C {ipin.sym} -600 80 0 0 {name=p13 lab=fast}
@@ -157,12 +158,12 @@ C {lab_pin.sym} -2180 150 0 1 {name=l128 sig_type=std_logic lab=fast_n}
 C {lab_pin.sym} -2220 180 0 0 {name=l129 sig_type=std_logic lab=fast}
 C {lab_pin.sym} -2180 210 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2180 180 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2200 300 0 0 {name=MPR4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 300 0 0 {name=MPR4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2180 270 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -2220 300 0 0 {name=l133 sig_type=std_logic lab=fast_n}
 C {lab_pin.sym} -2180 330 0 1 {name=l134 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -2180 300 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2200 420 0 0 {name=MNR4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 420 0 0 {name=MNR4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -2180 390 0 1 {name=l136 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -2220 420 0 0 {name=l137 sig_type=std_logic lab=fast_n}
 C {lab_pin.sym} -2180 450 0 1 {name=l138 sig_type=std_logic lab=vss}
@@ -243,11 +244,11 @@ C {lab_pin.sym} -1780 1210 0 1 {name=l416 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1240 0 0 {name=l417 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 1270 0 1 {name=l418 sig_type=std_logic lab=x8}
 C {lab_pin.sym} -1780 1240 0 1 {name=l419 sig_type=std_logic lab=vdd}
-T {doubles MP8 while fast is high} -1710 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1360 0 0 {name=MPS8 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of MP8 again, straight into gb while fast is high} -1710 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1360 0 0 {name=MPS8 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 1330 0 1 {name=l420 sig_type=std_logic lab=x8}
 C {lab_pin.sym} -1820 1360 0 0 {name=l421 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} -1780 1390 0 1 {name=l422 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} -1780 1390 0 1 {name=l422 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -1780 1360 0 1 {name=l423 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1480 0 0 {name=MRF1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1450 0 1 {name=l424 sig_type=std_logic lab=vg1}
@@ -275,39 +276,45 @@ C {lab_pin.sym} -1820 1960 0 0 {name=l439 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 1990 0 1 {name=l440 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 1960 0 1 {name=l441 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 2080 0 0 {name=MRF3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1780 2050 0 1 {name=l442 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} -1820 2080 0 0 {name=l443 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} -1780 2050 0 1 {name=l442 sig_type=std_logic lab=gb}
+C {lab_pin.sym} -1820 2080 0 0 {name=l443 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -1780 2110 0 1 {name=l444 sig_type=std_logic lab=rf3_src}
 C {lab_pin.sym} -1780 2080 0 1 {name=l445 sig_type=std_logic lab=vss}
-T {second MR3} -1710 2060 0 0 0.25 0.25 {}
+T {half of MR3 on gb itself, so gb lands without waiting on the feed and its switch} -1710 2060 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 2200 0 0 {name=MNS8 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 2170 0 1 {name=l446 sig_type=std_logic lab=rf3_src}
 C {lab_pin.sym} -1820 2200 0 0 {name=l447 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 2230 0 1 {name=l448 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 2200 0 1 {name=l449 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2200 540 0 0 {name=MPR5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 540 0 0 {name=MPR5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2180 510 0 1 {name=l500 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -2220 540 0 0 {name=l501 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -2180 570 0 1 {name=l502 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -2180 540 0 1 {name=l503 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2200 660 0 0 {name=MNR5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 660 0 0 {name=MNR5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -2180 630 0 1 {name=l504 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -2220 660 0 0 {name=l505 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -2180 690 0 1 {name=l506 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2180 660 0 1 {name=l507 sig_type=std_logic lab=vss}
 T {fast_i turns the sinks off one stage before fastb turns the sources off} -2110 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 480 0 0 {name=MND l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 450 0 1 {name=l600 sig_type=std_logic lab=dummy_sd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 480 0 0 {name=MND l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 450 0 1 {name=l600 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1420 480 0 0 {name=l601 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -1380 510 0 1 {name=l602 sig_type=std_logic lab=dummy_sd}
+C {lab_pin.sym} -1380 510 0 1 {name=l602 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1380 480 0 1 {name=l603 sig_type=std_logic lab=vss}
-T {takes up the channel charge that MNB gives back to iref as fast falls} -1310 460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 600 0 0 {name=MNDS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 570 0 1 {name=l604 sig_type=std_logic lab=dummy_sd}
-C {lab_pin.sym} -1420 600 0 0 {name=l605 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} -1380 630 0 1 {name=l606 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1380 600 0 1 {name=l607 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -1400 760 0 0 {name=CK model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {source and drain on fast_i: its channel forms as fast falls and takes up the charge that MNB gives back to iref} -1310 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -1400 760 0 0 {name=CK model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1400 730 0 1 {name=l700 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1400 790 0 1 {name=l701 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} -1400 790 0 1 {name=l701 sig_type=std_logic lab=fast_k}
 T {cancels the step that the boost drains couple into vbp as they rise to vdd} -1310 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 780 0 0 {name=MPR6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2180 750 0 1 {name=l800 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2220 780 0 0 {name=l801 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} -2180 810 0 1 {name=l802 sig_type=std_logic lab=fast_k}
+C {lab_pin.sym} -2180 780 0 1 {name=l803 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 900 0 0 {name=MNR6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2180 870 0 1 {name=l804 sig_type=std_logic lab=fast_k}
+C {lab_pin.sym} -2220 900 0 0 {name=l805 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} -2180 930 0 1 {name=l806 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2180 900 0 1 {name=l807 sig_type=std_logic lab=vss}
+T {CK's own driver, so fast_i stays quick} -2110 760 0 0 0.25 0.25 {}
