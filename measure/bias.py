@@ -7,7 +7,7 @@ from wrdata import TableError, run_post_script
 LEFT_OUT = {"mn1", "mn3"}
 
 # switches, pulls, receivers and fast-start devices, on in triode or off in the on state
-LEFT_OUT |= {"mn5", "mn6", "mnd", "mpu", "mnu1", "mnu2", "mnu3", "mpb", "mpbs", "mnb", "mnbs"}
+LEFT_OUT |= {"mn5", "mn6", "mnd", "mne", "mpu", "mnu1", "mnu2", "mnu3", "mpb", "mpbs", "mnb", "mnbs"}
 LEFT_OUT |= {f"m{kind}{index}" for kind in ("pf", "ps", "ns") for index in (4, 6, 8)}
 LEFT_OUT |= {f"mrf{index}" for index in (1, 2, 3)}
 LEFT_OUT |= {f"m{kind}r{index}" for kind in "np" for index in range(1, 7)}

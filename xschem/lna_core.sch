@@ -318,3 +318,9 @@ C {lab_pin.sym} -2220 900 0 0 {name=l805 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -2180 930 0 1 {name=l806 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2180 900 0 1 {name=l807 sig_type=std_logic lab=vss}
 T {CK's own driver, so fast_i stays quick} -2110 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 360 0 0 {name=MNE l=2u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 330 0 1 {name=l900 sig_type=std_logic lab=on_i}
+C {lab_pin.sym} -220 360 0 0 {name=l901 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -180 390 0 1 {name=l902 sig_type=std_logic lab=on_i}
+C {lab_pin.sym} -180 360 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {source and drain on on_i: gives iref back the charge that MN3 and MN4 take as on rises} -110 340 0 0 0.25 0.25 {}
