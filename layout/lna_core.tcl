@@ -1,22 +1,58 @@
-# DEVICE SIZES (total width and length in um, fingers)
+# DEVICE SIZES (total width and length in um, fingers; resistor and capacitor width and length)
 set size {
-    MN1 {nmos 4 8 2}
-    MN2 {nmos 16 0.5 2}
-    MN3 {nmos 40 8 20}
-    MN4 {nmos 160 0.5 20}
+    MN1 {nmos 1 2 1}
+    MN2 {nmos 8 0.25 1}
+    MN3 {nmos 10 2 10}
+    MN4 {nmos 80 0.25 10}
+    MN5 {nmos 10 0.13 10}
+    MN6 {nmos 1 0.13 1}
+    MNB {nmos 24 0.5 12}
+    MNBS {nmos 4 0.13 2}
+    MND {nmos 16 0.5 8}
+    MNDS {nmos 1 0.13 1}
+    MNU1 {nmos 1 0.13 1}
+    MNU2 {nmos 1 0.13 1}
+    MNU3 {nmos 1 0.13 1}
+    MNR1 {nmos 0.5 0.13 1}
+    MNR2 {nmos 0.5 0.13 1}
+    MNR3 {nmos 0.5 0.13 1}
+    MNR4 {nmos 2 0.13 1}
+    MNR5 {nmos 2 0.13 1}
+    MNS4 {nmos 30 0.13 10}
+    MNS6 {nmos 30 0.13 10}
+    MNS8 {nmos 30 0.13 10}
     MP2 {pmos 240 1 24}
     MP4 {pmos 520 1 52}
     MP6 {pmos 640 1 64}
     MP8 {pmos 640 1 64}
+    MPB {pmos 640 0.5 64}
+    MPBS {pmos 10 0.13 2}
+    MPF4 {pmos 320 0.5 32}
+    MPS4 {pmos 20 0.13 4}
+    MPF6 {pmos 390 0.5 39}
+    MPS6 {pmos 20 0.13 4}
+    MPF8 {pmos 390 0.5 39}
+    MPS8 {pmos 20 0.13 4}
+    MPU {pmos 2 0.13 1}
+    MPR1 {pmos 1 0.13 1}
+    MPR2 {pmos 1 0.13 1}
+    MPR3 {pmos 1 0.13 1}
+    MPR4 {pmos 4 0.13 1}
+    MPR5 {pmos 4 0.13 1}
     MR1 {nmos 6 0.13 3}
     MR2 {nmos 10 0.13 5}
     MR3 {nmos 16 0.13 8}
+    MRF1 {nmos 6 0.13 3}
+    MRF2 {nmos 10 0.13 5}
+    MRF3 {nmos 16 0.13 8}
     M1 {nmos 48 0.13 24}
     M2 {nmos 192 0.13 96}
     M3 {nmos 48 0.13 24}
+    R1 {rppd 20 3.6}
+    RF1 {rppd 20 3.6}
+    XCK {cmim 14 14}
 }
-set r1_width 20
-set r1_length 3.6
+lassign [lrange [dict get $size R1] 1 2] r1_width r1_length
 
 # SPACINGS
 set bus_gap 0.9         ;# diffusion edge to bus
@@ -25,6 +61,10 @@ set device_gap 2.0      ;# stripe to stripe between devices in a row
 set bus 0.38
 set rf_bus 0.5
 set pad_offset 0.2      ;# via pad centre past the poly contact, clear of stripe ends
+set pad_gap 3.2         ;# stripe to stripe past a gate via pad
+set rail_gap 0.6        ;# bus to supply rail
+set pitch_m3 0.6        ;# riser to riser in a channel
+set pitch_m4 0.7        ;# track to track in a channel
 set ring_left -3.6      ;# substrate ring centre on the left
 set west [expr {$ring_left - 0.2}]
 
@@ -255,6 +295,251 @@ proc ring {kind x1 y1 x2 y2} {
     tap $kind [expr {$x2 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
 }
 
+# ROWS AND CHANNELS
+# A row entry is {key drain source gate} for a MOS, {key top bottom} for a
+# resistor, or a number that widens the gap before the next entry. Sources
+# on the row's supply comb straight onto its rail. Every other terminal gets
+# a metal 3 riser into its channel, where each net has a metal 4 track that
+# ends on a spine (a metal 3 column), a port or its other risers.
+proc opposite {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+proc term {channel id net lo hi} {
+    lappend ::terms($channel) [list $id $net $lo $hi]
+}
+
+proc plan_row {name channel supply rail_side channel_side entries} {
+    global size plan device_gap pad_gap
+    set x 0.0
+    set items {}
+    foreach entry $entries {
+        if {[string is double -strict $entry]} {
+            set x [expr {$x + $entry}]
+            continue
+        }
+        set key [lindex $entry 0]
+        lassign [dict get $size $key] kind width length nf
+        if {$kind eq "rppd"} {
+            lassign $entry key top bottom
+            set lo [expr {$x + 0.3}]
+            set hi [expr {$x + $width - 0.3}]
+            term $channel $key.top $top $lo $hi
+            term $channel $key.bottom $bottom $lo $hi
+            lappend items [list $key $x]
+            set x [expr {$x + $width + $device_gap}]
+            continue
+        }
+        lassign $entry key drain source gate
+        if {$source eq $supply} {
+            set drain_side [opposite $rail_side]
+        } else {
+            set drain_side $channel_side
+        }
+        set pitch [expr {$length + 0.38}]
+        set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
+        set last_source [expr {$nf % 2 ? $nf - 1 : $nf}]
+        term $channel $key.drain $drain [expr {$x - 0.6}] [expr {$x + $last_drain * $pitch}]
+        if {$source ne $supply} {
+            term $channel $key.source $source [expr {$x - 0.6}] [expr {$x + $last_source * $pitch}]
+        }
+        lappend items [list $key $x $source $gate $drain_side]
+        set right [expr {$x + $nf * $pitch}]
+        if {$gate eq "vbp"} {
+            set x [expr {$right + $device_gap}]
+        } else {
+            term $channel $key.gate $gate [expr {$right + 0.7}] [expr {$right + $pad_gap - 1.6}]
+            set x [expr {$right + $pad_gap}]
+        }
+    }
+    set plan($name) [list $supply $items]
+}
+
+# furthest reach of a row's buses and resistor ends from its centre line
+proc row_reach {name} {
+    global size plan bus_gap bus
+    set reach 0.0
+    foreach item [lindex $plan($name) 1] {
+        lassign [dict get $size [lindex $item 0]] kind width length nf
+        if {$kind eq "rppd"} {
+            set reach [expr {max($reach, $length / 2.0 + 0.45)}]
+        } else {
+            set reach [expr {max($reach, $width / 2.0 / $nf + $bus_gap + $bus)}]
+        }
+    }
+    return $reach
+}
+
+proc resistor {key x y} {
+    lassign [dict get $::size $key] kind width length
+    set cell lna_core_[string tolower $key]
+    load $cell
+    box values 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \
+        [list w $width l $length bar 0 guard 0 doports 0]]
+    load lna_core
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc draw_row {name yc rail_span} {
+    global plan size bus vbp_x term_y
+    lassign $plan($name) supply items
+    foreach item $items {
+        set key [lindex $item 0]
+        lassign [dict get $size $key] kind width length
+        if {$kind eq "rppd"} {
+            resistor $key [expr {[lindex $item 1] + $width / 2.0}] $yc
+            set end [expr {$length / 2.0 + 0.24}]
+            set term_y($key.top) [expr {$yc + $end}]
+            set term_y($key.bottom) [expr {$yc - $end}]
+            continue
+        }
+        lassign $item key x0 source gate side
+        device $key $x0 $yc $side
+        set span [bus_span $key $side $bus]
+        comb $key 1 $side $span [expr {[stripe $key 0] - 0.7}]
+        set term_y($key.drain) [mid $span]
+        if {$source eq $supply} {
+            comb $key 0 [opposite $side] $rail_span
+        } else {
+            set span [bus_span $key [opposite $side] $bus]
+            comb $key 0 [opposite $side] $span [expr {[stripe $key 0] - 0.7}]
+            set term_y($key.source) [mid $span]
+        }
+        if {$gate eq "vbp"} {
+            gate_strap $key $side "" $vbp_x
+            strap_via $key $side $vbp_x 3
+        } else {
+            set pad [lindex $::riser($key.gate) 0]
+            gate_strap $key $side "" $pad
+            set term_y($key.gate) [strap_via $key $side $pad 3]
+        }
+    }
+}
+
+# Risers take the lowest free x in their range, fixed ones first; one that
+# can reach its net's spine sits on it. Tracks are packed left edge first.
+proc plan_channel {channel} {
+    global terms spine port reach pitch_m3 pitch_m4 riser track tracks west
+    set taken {}
+    foreach net [array names spine] {
+        lappend taken $spine($net)
+    }
+    set fixed {}
+    set free {}
+    foreach item $terms($channel) {
+        lassign $item id net lo hi
+        if {[info exists spine($net)] && $spine($net) >= $lo - 1e-6 && $spine($net) <= $hi + 1e-6} {
+            set riser($id) [list $spine($net) spine]
+        } elseif {$hi - $lo < 1e-6} {
+            lappend fixed $item
+        } else {
+            lappend free $item
+        }
+    }
+    foreach item [concat $fixed [lsort -real -index 3 $free]] {
+        lassign $item id net lo hi
+        set x $lo
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach other $taken {
+                if {abs($x - $other) < $pitch_m3 - 1e-6} {
+                    set x [expr {$other + $pitch_m3}]
+                    set moved 1
+                }
+            }
+        }
+        if {$x > $hi + 1e-6} {
+            error "$channel: no room for the riser of $id ($net) between $lo and $hi"
+        }
+        lappend taken $x
+        set riser($id) [list $x riser]
+    }
+
+    array unset points
+    foreach item $terms($channel) {
+        lassign $item id net
+        lassign $riser($id) x kind
+        if {$kind eq "riser"} {
+            lappend points($net) $x
+        }
+    }
+    set spans {}
+    foreach net [array names points] {
+        set xs $points($net)
+        if {[info exists spine($net)]} {
+            lappend xs $spine($net)
+        }
+        if {[info exists port($net)]} {
+            lappend xs $west
+        }
+        if {[info exists reach($channel,$net)]} {
+            lappend xs {*}$reach($channel,$net)
+        }
+        if {[llength [lsort -unique -real $xs]] < 2} {
+            error "$channel: $net has one terminal and nowhere to go"
+        }
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    foreach item [lsort -real -index 1 $spans] {
+        lassign $item net lo hi
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $lo - 0.3 - $pitch_m4} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $hi
+        } else {
+            lset ends $index $hi
+        }
+        set track($channel,$net) [list $index $lo $hi]
+    }
+    set tracks($channel) [llength $ends]
+}
+
+proc track_y {channel net} {
+    global track channel_bottom pitch_m4
+    return [expr {$channel_bottom($channel) + ([lindex $track($channel,$net) 0] + 0.5) * $pitch_m4}]
+}
+
+proc draw_channel {channel} {
+    global terms riser term_y track spine spine_y port west
+    foreach item $terms($channel) {
+        lassign $item id net
+        lassign $riser($id) x kind
+        set y $term_y($id)
+        via 2 $x $y
+        if {$kind eq "riser"} {
+            set level [track_y $channel $net]
+            vwire m3 $x $y $level 0.3
+            via 3 $x $level
+        }
+    }
+    foreach name [array names track $channel,*] {
+        set net [lindex [split $name ,] 1]
+        lassign $track($name) index lo hi
+        set y [track_y $channel $net]
+        hwire m4 $y [expr {$lo - 0.15}] [expr {$hi + 0.15}] 0.3
+        if {[info exists spine($net)]} {
+            via 3 $spine($net) $y
+            lappend spine_y($net) $y
+        }
+        if {[info exists port($net)]} {
+            pin $net m4 $west [expr {$y - 0.15}] [expr {$west + 0.5}] [expr {$y + 0.15}]
+        }
+    }
+}
+
+proc rail {kind y x1 x2 metal_x1 metal_x2} {
+    tap $kind $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect m2 $metal_x1 [expr {$y - 0.2}] $metal_x2 [expr {$y + 0.2}]
+    rect via1 [expr {$metal_x1 + 0.3}] [expr {$y - 0.105}] [expr {$metal_x2 - 0.3}] [expr {$y + 0.105}]
+    sg13g2::via1_draw
+}
+
 # the kit's via procedures read the box in internal units
 load lna_core
 units internal
@@ -400,59 +685,123 @@ set channel_tap [expr {$y + 0.4}]
 set vb23_track [expr {$y + 0.8}]
 set y [expr {$y + 1.4}]
 
-# ROWS F, E, D: LONG NMOS MIRROR DEVICES
-lassign [dict get $size MN3] kind total length mn3_fingers
-set mn3_half [expr {$mn3_fingers / 2}]
-dict set size MN3A [list nmos [expr {double($total) * $mn3_half / $mn3_fingers}] $length $mn3_half]
-dict set size MN3B [list nmos [expr {double($total) * ($mn3_fingers - $mn3_half) / $mn3_fingers}] \
-    $length [expr {$mn3_fingers - $mn3_half}]]
+# SPINES AND PORTS OF THE CHANNELS
+# vg1, vb23 and vbb rise on the bias output drops, vbp on its column at the
+# right of the PMOS rows, and vdd lands on the left side of the well ring.
+set mp6_pitch [expr {[lindex [dict get $size MP6] 2] + 0.38}]
+set vb23_x [snap [expr {[lindex [dict get $size MP6] 3] * $mp6_pitch * 0.45}]]
+set p1_right 0.0
+foreach key {MP4 MP2} {
+    set p1_right [expr {$p1_right + [lindex [dict get $size $key] 3] * ([lindex [dict get $size $key] 2] + 0.38)}]
+}
+set vbp_x [expr {$p1_right + 0.7}]
+array set spine [list vg1 $mr1_via vb23 $vb23_x vbb $mr3_via vbp $vbp_x vdd -1.5 \
+    boost [expr {$vbp_x + 0.7}] fastb [expr {$vbp_x + 1.4}]]
+array set port {iref 1 on 1 fast 1}
+set right [expr {$vbp_x + 2.2}]
 
-foreach key {MN1 MN3B MN3A} {
-    set yc [expr {$y + $bus + $bus_gap + 1.0}]
-    device $key 0.0 $yc top
-    set y [expr {$yc + 1.0 + $bus_gap + $bus + $row_gap}]
+# ROW PLANS
+plan_row N1 C vss top top {
+    {MRF1 vg1 deg_fast vg1} {RF1 rf1_src deg_fast}
+    {MNU1 vg1 vss onb} {MNU2 vb23 vss onb} {MNU3 vbb vss onb}
+    {MNS4 rf1_src vss fast_i} {MRF2 vb23 rf2_src vb23} {MNS6 rf2_src vss fast_i}
+    {MRF3 vbb rf3_src vbb} {MNS8 rf3_src vss fast_i}
+    {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
+    {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i}
+}
+plan_row N3 C vss bottom top {
+    {MN3 in_mid in_src iref} {MN5 in_src vss on_i}
+    {MN2 iref ref_mid iref} {MN1 ref_mid ref_src iref} {MN6 ref_src vss vdd}
+    {MN4 vbp in_mid iref} 1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
+    {MND dummy_sd dummy_sd iref} {MNDS dummy_sd vss fastb}
+}
+plan_row PC C vdd top bottom {
+    0.8 {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
+    {MPR4 fast_i vdd fast_n} {MPR5 fastb vdd fast_i} {MPU vbp vdd on_i}
+    {MPF6 x6 vdd vbp} {MPS6 vb23 x6 fastb} {MPF8 x8 vdd vbp} {MPS8 vbb x8 fastb}
+}
+plan_row PB CP vdd bottom top {
+    {MPB boost vdd vbp} {MPBS vbp boost fastb} {MPF4 x4 vdd vbp} {MPS4 vg1 x4 fastb}
 }
 
-# ROW C: SHORT NMOS MIRROR DEVICES
-set yc [expr {$y + $bus + $bus_gap + 4.0}]
-device MN2 0.0 $yc bottom
-device MN4 [expr {[right_end MN2] + $device_gap}] $yc bottom
-set row_c_top [expr {$yc + 4.0 + $bus_gap + $bus}]
+# XCK sits at the right end of the channel; fast_i reaches its bottom plate
+# through a tab on the left.
+lassign [lrange [dict get $size XCK] 1 2] cap_width cap_length
+set plate_half_x [expr {$cap_width / 2.0 + 0.6}]
+set plate_half_y [expr {$cap_length / 2.0 + 0.6}]
+set cap_x [expr {$vbp_x - 1.1 - $plate_half_x}]
+set tab_x [expr {$cap_x - $plate_half_x - 0.5}]
+set reach(C,fast_i) [list $tab_x]
+plan_channel C
+plan_channel CP
 
-# mirror drains up, sources down; MN1 takes ref_mid on its outer stripes
-comb MN1 0 top [bus_span MN1 top $bus]
-comb MN1 1 bottom [bus_span MN1 bottom $bus] $west
-foreach key {MN3B MN3A} {
-    comb $key 1 top [bus_span $key top $bus]
-    comb $key 0 bottom [bus_span $key bottom $bus] $west
-}
-foreach key {MN2 MN4} {
-    comb $key 0 top [bus_span $key top $bus]
-    comb $key 1 bottom [bus_span $key bottom $bus]
-}
+# ROW N1: FAST REPLICAS, THEIR SWITCHES, PULLS AND NMOS RECEIVERS
+set reach_n1 [row_reach N1]
+set yc [expr {$y + $reach_n1}]
+set rail_nmos [expr {$yc + $reach_n1 + $rail_gap + 0.2}]
+set nmos_rail [list [expr {$rail_nmos - 0.2}] [expr {$rail_nmos + 0.2}]]
+draw_row N1 $yc $nmos_rail
 
-# iref spine on the left
-set spine -1.4
-foreach {key side last} {MN1 top MN1 MN3B top MN3B MN3A top MN3A MN2 bottom MN4} {
-    gate_strap $key $side [expr {$spine - 0.2}] [expr {[gate $last [expr {[param $last nf] - 1}]] + [pad_half $last]}]
-    set pad($key) [strap_via $key $side $spine 3]
-}
-set iref_y [mid [bus_span MN2 top $bus]]
-hwire m2 $iref_y $west [stripe MN2 0] $bus
-via 2 $spine $iref_y
-vwire m3 $spine $pad(MN1) $iref_y 0.3
+# ROW N3: NMOS MIRRORS AND THEIR SWITCHES
+set reach_n3 [row_reach N3]
+set yc [expr {$rail_nmos + 0.2 + $rail_gap + $reach_n3}]
+draw_row N3 $yc $nmos_rail
 
-link [stripe MN2 1] [mid [bus_span MN2 bottom $bus]] [mid [bus_span MN1 top $bus]]
-foreach share {0.33 0.67} {
-    set x [snap [expr {[stripe MN4 0] + $share * ([right_end MN4] - [stripe MN4 0])}]]
-    link $x [mid [bus_span MN4 bottom $bus]] [mid [bus_span MN3B top $bus]]
-    via 2 $x [mid [bus_span MN3A top $bus]]
-}
-
-set mirror_tap [expr {$row_c_top + 1.0}]
+set mirror_tap [expr {$yc + $reach_n3 + 1.0}]
 set well_bottom [expr {$mirror_tap + 1.0}]
 set well_tap_low [expr {$well_bottom + 0.6}]
-set y [expr {$well_tap_low + 0.6}]
+
+# CHANNEL C
+set channel_bottom(C) [expr {$well_tap_low + 0.4}]
+set channel_top [expr {$channel_bottom(C) + $tracks(C) * $pitch_m4}]
+
+# ROW PC: FAST PMOS, THEIR SWITCHES, PMOS RECEIVERS AND THE vbp PULL
+set reach_pc [row_reach PC]
+set yc [expr {$channel_top + 0.4 + $reach_pc}]
+set rail_pmos [expr {$yc + $reach_pc + $rail_gap + 0.2}]
+set pmos_rail [list [expr {$rail_pmos - 0.2}] [expr {$rail_pmos + 0.2}]]
+draw_row PC $yc $pmos_rail
+rail ntap $rail_pmos -1.5 $right -0.1 $p1_right
+draw_channel C
+
+# ROW PB: BOOST PMOS AND THEIR SWITCHES
+set reach_pb [row_reach PB]
+set yc [expr {$rail_pmos + 0.2 + $rail_gap + $reach_pb}]
+draw_row PB $yc $pmos_rail
+set channel_bottom(CP) [expr {$yc + $reach_pb + 0.4}]
+draw_channel CP
+set y [expr {$channel_bottom(CP) + $tracks(CP) * $pitch_m4 + 0.4}]
+
+# XCK
+set plate_bottom $channel_bottom(C)
+set cap_y [expr {$plate_bottom + $plate_half_y}]
+set cap_top [expr {$plate_bottom + 2.0 * $plate_half_y}]
+load lna_core_xck
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+    [list w $cap_width l $cap_length guard 0 doports 0]]
+load lna_core
+box values 0 0 0 0
+getcell lna_core_xck child 0 0 parent [snap $cap_x]um [snap $cap_y]um
+set fast_y [track_y C fast_i]
+rect m5 [expr {$tab_x - 0.3}] [expr {$fast_y - 0.3}] [expr {$cap_x - $plate_half_x}] [expr {$fast_y + 0.3}]
+via 4 $tab_x $fast_y
+
+# The top plate leaves above the channel, so its stack down to the vbp
+# column crosses no track.
+set top_y [expr {$cap_top - 1.5}]
+if {$top_y - 0.5 < $channel_top} {
+    error "XCK top plate stack lands in channel C"
+}
+rect m6 [expr {$cap_x + $cap_width / 2.0 - 2.0}] [expr {$top_y - 1.0}] [expr {$vbp_x + 0.65}] [expr {$top_y + 1.0}]
+rect m5 [expr {$vbp_x - 0.5}] [expr {$top_y - 0.5}] [expr {$vbp_x + 0.5}] [expr {$top_y + 0.5}]
+rect via5 [expr {$vbp_x - 0.31}] [expr {$top_y - 0.31}] [expr {$vbp_x + 0.31}] [expr {$top_y + 0.31}]
+erase via5
+sg13g2::via5_draw
+via 4 $vbp_x $top_y
+via 3 $vbp_x $top_y
+rect m4 [expr {$vbp_x - 0.2}] [expr {$top_y - 0.2}] [expr {$vbp_x + 0.2}] [expr {$top_y + 0.2}]
+lappend spine_y(vbp) $top_y
 
 # ROWS P1 TO P3: PMOS MIRRORS
 # Every PMOS has vdd sources, gate vbp and an even finger count, so devices
@@ -469,7 +818,6 @@ set vdd_width 1.2
 array set gate_side {MP4 top MP2 top MP6 bottom MP8 top}
 set yc [expr {$y + $bus + $bus_gap + 5.0}]
 pmos_row {MP4 MP2} $yc
-set p1_right [right_end MP2]
 set shared_vdd [bus_span MP4 top $vdd_width]
 set yc [expr {[lindex $shared_vdd 1] + $bus_gap + 5.0}]
 pmos_row MP6 $yc
@@ -489,26 +837,33 @@ comb MP6 1 top $vb23_span
 comb MP8 1 bottom $vbb_top_span
 comb MP8 0 top $top_vdd
 
-# vbp spine on the right: every PMOS gate, the MP2 diode and the MN4 drain
-set vbp_x [expr {$p1_right + 0.7}]
+# vbp column on the right: every vbp gate, the MP2 diode and the channels
 gate_strap MP4 top "" $vbp_x
 gate_strap MP6 bottom "" $vbp_x
 gate_strap MP8 top "" $vbp_x
-set vbp_low [mid [bus_span MN4 top $bus]]
+set vbp_low [tcl::mathfunc::min {*}$spine_y(vbp)]
 set vbp_high [strap_via MP8 top $vbp_x 3]
 strap_via MP4 top $vbp_x 3
 strap_via MP6 bottom $vbp_x 3
-hwire m2 $vbp_low [right_end MN4] [expr {$vbp_x + 0.19}] $bus
-via 2 $vbp_x $vbp_low
 set mp2_drain [mid [bus_span MP2 bottom $bus]]
 hwire m2 $mp2_drain [stripe MP2 1] [expr {$vbp_x + 0.19}] $bus
 via 2 $vbp_x $mp2_drain
 vwire m3 $vbp_x $vbp_low $vbp_high 0.3
 
+# east columns between the channels
+foreach net {boost fastb} {
+    vwire m3 $spine($net) [tcl::mathfunc::min {*}$spine_y($net)] [tcl::mathfunc::max {*}$spine_y($net)] 0.3
+}
+foreach y $spine_y(vdd) {
+    stack $spine(vdd) $y 1 3
+    foreach layer {m2 m3} {
+        rect $layer [expr {$spine(vdd) - 0.19}] [expr {$y - 0.2}] [expr {$spine(vdd) + 0.19}] [expr {$y + 0.2}]
+    }
+}
+
 # n-well, tap ring and the tap strip under the shared vdd bus
 set well_tap_mid [mid $shared_vdd]
 set well_tap_high [expr {[mid $top_vdd] + 0.5}]
-set right [expr {$vbp_x + 1.5}]
 rect nwell -2.1 $well_bottom [expr {$right + 0.6}] [expr {$well_tap_high + 0.6}]
 ring ntap -1.5 $well_tap_low $right $well_tap_high
 tap ntap -1.5 [expr {$well_tap_mid - 0.2}] $right [expr {$well_tap_mid + 0.2}]
@@ -520,7 +875,6 @@ foreach {y span} [list $well_tap_mid $shared_vdd $well_tap_high $top_vdd] {
 
 # BIAS OUTPUTS
 drop $mr1_via $vg1_pad [mid [bus_span MP4 bottom $bus]] $vg1_track
-set vb23_x [snap [expr {[right_end MP6] * 0.45}]]
 drop $vb23_x $vb23_track [mid $vb23_span] $vb23_track
 vwire m3 $mr2_via $mr2_pad $vb23_track 0.3
 via 3 $mr2_via $vb23_track
@@ -534,6 +888,7 @@ ring ptap $ring_left $ring_bottom $ring_right $ring_top
 foreach y [list $channel_tap $mirror_tap] {
     tap ptap $ring_left [expr {$y - 0.2}] $ring_right [expr {$y + 0.2}]
 }
+rail ptap $rail_nmos $ring_left $ring_right -0.5 $p1_right
 set east [expr {$ring_right + 0.2}]
 set south [expr {$ring_bottom - 0.2}]
 set north [expr {$ring_top + 0.2}]
@@ -542,9 +897,6 @@ set north [expr {$ring_top + 0.2}]
 rect m2 $ring_left [lindex $vss_span 0] $ring_right [lindex $vss_span 1]
 via 1 $ring_left [mid $vss_span]
 via 1 $ring_right [mid $vss_span]
-foreach key {MN1 MN3B MN3A} {
-    via 1 $ring_left [mid [bus_span $key bottom $bus]]
-}
 
 # PORTS
 hwire m2 [mid $src_span] $west [stripe M1 0] $rf_bus
@@ -555,7 +907,6 @@ hwire m4 $vg1_track $west $mr1_via 0.3
 pin vg1 m4 $west [expr {$vg1_track - 0.15}] [expr {$west + 0.5}] [expr {$vg1_track + 0.15}]
 hwire m4 $vb23_track $west $vb23_x 0.3
 pin vb23 m4 $west [expr {$vb23_track - 0.15}] [expr {$west + 0.5}] [expr {$vb23_track + 0.15}]
-pin iref m2 $west [expr {$iref_y - $bus / 2.0}] [expr {$west + 0.5}] [expr {$iref_y + $bus / 2.0}]
 hwire m2 [mid $vbb_span] $mr3_via $east $bus
 pin vbb m2 [expr {$east - 0.5}] [expr {[mid $vbb_span] - $bus / 2.0}] $east [expr {[mid $vbb_span] + $bus / 2.0}]
 
