@@ -1,4 +1,5 @@
-# DEVICE SIZES (total width and length in um, fingers; resistor and capacitor width and length)
+# DEVICE SIZES (total width and length in um, fingers and optionally the fingers drawn;
+# resistor and capacitor width and length)
 set size {
     MN1 {nmos 1 2 1}
     MN2 {nmos 8 0.25 1}
@@ -8,16 +9,17 @@ set size {
     MN6 {nmos 1 0.13 1}
     MNB {nmos 24 0.5 12}
     MNBS {nmos 4 0.13 2}
-    MND {nmos 16 0.5 8}
-    MNDS {nmos 1 0.13 1}
+    MND {nmos 8 0.5 4}
+    MNE {nmos 30 2 1 10}    ;# one finger of 30 um drawn as ten, which lvs merges
     MNU1 {nmos 1 0.13 1}
     MNU2 {nmos 1 0.13 1}
     MNU3 {nmos 1 0.13 1}
     MNR1 {nmos 0.5 0.13 1}
     MNR2 {nmos 0.5 0.13 1}
     MNR3 {nmos 0.5 0.13 1}
-    MNR4 {nmos 2 0.13 1}
-    MNR5 {nmos 2 0.13 1}
+    MNR4 {nmos 4 0.13 2}
+    MNR5 {nmos 4 0.13 2}
+    MNR6 {nmos 4 0.13 2}
     MNS4 {nmos 30 0.13 10}
     MNS6 {nmos 30 0.13 10}
     MNS8 {nmos 30 0.13 10}
@@ -32,13 +34,14 @@ set size {
     MPF6 {pmos 390 0.5 39}
     MPS6 {pmos 20 0.13 4}
     MPF8 {pmos 390 0.5 39}
-    MPS8 {pmos 20 0.13 4}
+    MPS8 {pmos 20 0.13 2}
     MPU {pmos 2 0.13 1}
     MPR1 {pmos 1 0.13 1}
     MPR2 {pmos 1 0.13 1}
     MPR3 {pmos 1 0.13 1}
-    MPR4 {pmos 4 0.13 1}
-    MPR5 {pmos 4 0.13 1}
+    MPR4 {pmos 8 0.13 2}
+    MPR5 {pmos 8 0.13 2}
+    MPR6 {pmos 8 0.13 2}
     MR1 {nmos 6 0.13 3}
     MR2 {nmos 10 0.13 5}
     MR3 {nmos 16 0.13 8}
@@ -50,7 +53,7 @@ set size {
     M3 {nmos 48 0.13 24}
     R1 {rppd 20 3.6}
     RF1 {rppd 20 3.6}
-    XCK {cmim 14 14}
+    XCK {cmim 17 17}
 }
 lassign [lrange [dict get $size R1] 1 2] r1_width r1_length
 
@@ -141,9 +144,18 @@ proc finger_cell {name kind finger_width length fingers side extra} {
     sg13g2::sg13_lv_${kind}_draw [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params $extra]
 }
 
+# the size with the drawn finger count in place of the schematic's
+proc drawn {key} {
+    lassign [dict get $::size $key] kind total length nf fingers
+    if {$fingers ne ""} {
+        set nf $fingers
+    }
+    return [list $kind $total $length $nf]
+}
+
 proc device {key x0 yc side {fingers ""} {cell ""} {extra {}}} {
     global size dev
-    lassign [dict get $size $key] kind total length nf
+    lassign [drawn $key] kind total length nf
     set finger_width [expr {double($total) / $nf}]
     if {$fingers ne ""} {
         set nf $fingers
@@ -301,6 +313,8 @@ proc ring {kind x1 y1 x2 y2} {
 # on the row's supply comb straight onto its rail. Every other terminal gets
 # a metal 3 riser into its channel, where each net has a metal 4 track that
 # ends on a spine (a metal 3 column), a port or its other risers.
+# Devices with gate vbp strap it out to the vbp column, so they must be the
+# last in their row.
 proc opposite {side} {
     return [expr {$side eq "top" ? "bottom" : "top"}]
 }
@@ -319,7 +333,7 @@ proc plan_row {name channel supply rail_side channel_side entries} {
             continue
         }
         set key [lindex $entry 0]
-        lassign [dict get $size $key] kind width length nf
+        lassign [drawn $key] kind width length nf
         if {$kind eq "rppd"} {
             lassign $entry key top bottom
             set lo [expr {$x + 0.3}]
@@ -327,10 +341,17 @@ proc plan_row {name channel supply rail_side channel_side entries} {
             term $channel $key.top $top $lo $hi
             term $channel $key.bottom $bottom $lo $hi
             lappend items [list $key $x]
-            set x [expr {$x + $width + $device_gap}]
+            set extent [expr {$x + $width}]
+            set x [expr {$extent + $device_gap}]
             continue
         }
         lassign $entry key drain source gate
+        if {[info exists strapped] && $gate ne "vbp"} {
+            error "$name: $key sits under the vbp strap of $strapped"
+        }
+        if {$gate eq "vbp"} {
+            set strapped $key
+        }
         if {$source eq $supply} {
             set drain_side [opposite $rail_side]
         } else {
@@ -346,13 +367,15 @@ proc plan_row {name channel supply rail_side channel_side entries} {
         lappend items [list $key $x $source $gate $drain_side]
         set right [expr {$x + $nf * $pitch}]
         if {$gate eq "vbp"} {
+            set extent $right
             set x [expr {$right + $device_gap}]
         } else {
-            term $channel $key.gate $gate [expr {$right + 0.7}] [expr {$right + $pad_gap - 1.6}]
+            set extent [expr {$right + $pad_gap - 1.6}]
+            term $channel $key.gate $gate [expr {$right + 0.7}] $extent
             set x [expr {$right + $pad_gap}]
         }
     }
-    set plan($name) [list $supply $items]
+    set plan($name) [list $supply $items $extent]
 }
 
 # furthest reach of a row's buses and resistor ends from its centre line
@@ -360,7 +383,7 @@ proc row_reach {name} {
     global size plan bus_gap bus
     set reach 0.0
     foreach item [lindex $plan($name) 1] {
-        lassign [dict get $size [lindex $item 0]] kind width length nf
+        lassign [drawn [lindex $item 0]] kind width length nf
         if {$kind eq "rppd"} {
             set reach [expr {max($reach, $length / 2.0 + 0.45)}]
         } else {
@@ -423,8 +446,10 @@ proc draw_row {name yc rail_span} {
 proc plan_channel {channel} {
     global terms spine port reach pitch_m3 pitch_m4 riser track tracks west
     set taken {}
+    set owners {}
     foreach net [array names spine] {
         lappend taken $spine($net)
+        lappend owners $spine($net) "the $net spine"
     }
     set fixed {}
     set free {}
@@ -452,9 +477,16 @@ proc plan_channel {channel} {
             }
         }
         if {$x > $hi + 1e-6} {
-            error "$channel: no room for the riser of $id ($net) between $lo and $hi"
+            set near {}
+            foreach {other owner} $owners {
+                if {$other > $lo - 1.0 && $other < $hi + 1.0} {
+                    lappend near "$owner at $other"
+                }
+            }
+            error "$channel: no room for the riser of $id ($net) between $lo and $hi, near [join $near {, }]"
         }
         lappend taken $x
+        lappend owners $x $id
         set riser($id) [list $x riser]
     }
 
@@ -685,6 +717,31 @@ set channel_tap [expr {$y + 0.4}]
 set vb23_track [expr {$y + 0.8}]
 set y [expr {$y + 1.4}]
 
+# ROW PLANS
+plan_row N1 C vss top top {
+    {MRF1 vg1 deg_fast vg1} {RF1 rf1_src deg_fast}
+    {MNU1 vg1 vss onb} {MNU2 vb23 vss onb} {MNU3 vbb vss onb}
+    {MNS4 rf1_src vss fast_i} {MRF2 vb23 rf2_src vb23} {MNS6 rf2_src vss fast_i}
+    {MRF3 gb rf3_src gb} {MNS8 rf3_src vss fast_i}
+    {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
+    {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i} {MNR6 fast_k vss fastb}
+}
+plan_row N3 C vss bottom top {
+    {MN3 in_mid in_src iref} {MN5 in_src vss on_i}
+    {MN2 iref ref_mid iref} {MN1 ref_mid ref_src iref} {MN6 ref_src vss vdd}
+    {MN4 vbp in_mid iref} 1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
+    {MND fast_i fast_i iref} {MNE on_i on_i iref}
+}
+plan_row PC C vdd top bottom {
+    0.8 {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
+    {MPR4 fast_i vdd fast_n} {MPR5 fastb vdd fast_i} {MPR6 fast_k vdd fastb}
+    {MPU vbp vdd on_i} {MPS6 vb23 x6 fastb} 5.0 {MPS8 gb x8 fastb}
+    {MPF6 x6 vdd vbp} {MPF8 x8 vdd vbp}
+}
+plan_row PB CP vdd bottom top {
+    {MPBS vbp boost fastb} {MPS4 vg1 x4 fastb} {MPB boost vdd vbp} {MPF4 x4 vdd vbp}
+}
+
 # SPINES AND PORTS OF THE CHANNELS
 # vg1, vb23 and vbb rise on the bias output drops, vbp on its column at the
 # right of the PMOS rows, and vdd lands on the left side of the well ring.
@@ -694,44 +751,24 @@ set p1_right 0.0
 foreach key {MP4 MP2} {
     set p1_right [expr {$p1_right + [lindex [dict get $size $key] 3] * ([lindex [dict get $size $key] 2] + 0.38)}]
 }
-set vbp_x [expr {$p1_right + 0.7}]
+set widest $p1_right
+foreach name [array names plan] {
+    set widest [expr {max($widest, [lindex $plan($name) 2])}]
+}
+set vbp_x [expr {$widest + 0.7}]
 array set spine [list vg1 $mr1_via vb23 $vb23_x vbb $mr3_via vbp $vbp_x vdd -1.5 \
     boost [expr {$vbp_x + 0.7}] fastb [expr {$vbp_x + 1.4}]]
-array set port {iref 1 on 1 fast 1}
+array set port {iref 1 on 1 fast 1 gb 1}
 set right [expr {$vbp_x + 2.2}]
 
-# ROW PLANS
-plan_row N1 C vss top top {
-    {MRF1 vg1 deg_fast vg1} {RF1 rf1_src deg_fast}
-    {MNU1 vg1 vss onb} {MNU2 vb23 vss onb} {MNU3 vbb vss onb}
-    {MNS4 rf1_src vss fast_i} {MRF2 vb23 rf2_src vb23} {MNS6 rf2_src vss fast_i}
-    {MRF3 vbb rf3_src vbb} {MNS8 rf3_src vss fast_i}
-    {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
-    {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i}
-}
-plan_row N3 C vss bottom top {
-    {MN3 in_mid in_src iref} {MN5 in_src vss on_i}
-    {MN2 iref ref_mid iref} {MN1 ref_mid ref_src iref} {MN6 ref_src vss vdd}
-    {MN4 vbp in_mid iref} 1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
-    {MND dummy_sd dummy_sd iref} {MNDS dummy_sd vss fastb}
-}
-plan_row PC C vdd top bottom {
-    0.8 {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
-    {MPR4 fast_i vdd fast_n} {MPR5 fastb vdd fast_i} {MPU vbp vdd on_i}
-    {MPF6 x6 vdd vbp} {MPS6 vb23 x6 fastb} {MPF8 x8 vdd vbp} {MPS8 vbb x8 fastb}
-}
-plan_row PB CP vdd bottom top {
-    {MPB boost vdd vbp} {MPBS vbp boost fastb} {MPF4 x4 vdd vbp} {MPS4 vg1 x4 fastb}
-}
-
-# XCK sits at the right end of the channel; fast_i reaches its bottom plate
+# XCK sits at the right end of the channel; fast_k reaches its bottom plate
 # through a tab on the left.
 lassign [lrange [dict get $size XCK] 1 2] cap_width cap_length
 set plate_half_x [expr {$cap_width / 2.0 + 0.6}]
 set plate_half_y [expr {$cap_length / 2.0 + 0.6}]
 set cap_x [expr {$vbp_x - 1.1 - $plate_half_x}]
 set tab_x [expr {$cap_x - $plate_half_x - 0.5}]
-set reach(C,fast_i) [list $tab_x]
+set reach(C,fast_k) [list $tab_x]
 plan_channel C
 plan_channel CP
 
@@ -761,7 +798,7 @@ set yc [expr {$channel_top + 0.4 + $reach_pc}]
 set rail_pmos [expr {$yc + $reach_pc + $rail_gap + 0.2}]
 set pmos_rail [list [expr {$rail_pmos - 0.2}] [expr {$rail_pmos + 0.2}]]
 draw_row PC $yc $pmos_rail
-rail ntap $rail_pmos -1.5 $right -0.1 $p1_right
+rail ntap $rail_pmos -1.5 $right -0.1 [expr {$vbp_x - 0.7}]
 draw_channel C
 
 # ROW PB: BOOST PMOS AND THEIR SWITCHES
@@ -783,7 +820,7 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
 load lna_core
 box values 0 0 0 0
 getcell lna_core_xck child 0 0 parent [snap $cap_x]um [snap $cap_y]um
-set fast_y [track_y C fast_i]
+set fast_y [track_y C fast_k]
 rect m5 [expr {$tab_x - 0.3}] [expr {$fast_y - 0.3}] [expr {$cap_x - $plate_half_x}] [expr {$fast_y + 0.3}]
 via 4 $tab_x $fast_y
 
@@ -888,7 +925,7 @@ ring ptap $ring_left $ring_bottom $ring_right $ring_top
 foreach y [list $channel_tap $mirror_tap] {
     tap ptap $ring_left [expr {$y - 0.2}] $ring_right [expr {$y + 0.2}]
 }
-rail ptap $rail_nmos $ring_left $ring_right -0.5 $p1_right
+rail ptap $rail_nmos $ring_left $ring_right -0.5 [expr {$vbp_x - 0.7}]
 set east [expr {$ring_right + 0.2}]
 set south [expr {$ring_bottom - 0.2}]
 set north [expr {$ring_top + 0.2}]
