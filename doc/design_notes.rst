@@ -172,6 +172,16 @@ MR2 and MR3 share the dummies' outer diffusions, and M1 sits in the row above wi
 - The g3 strap first ran on the sum side of the row, where every sum stripe crossed it. It now runs on the vss side.
 - Magic writes the rppd resistor without the EXTBlock layer that the PDK's rules need over it (Rppd.d), so layout/extblock.py adds it to the GDS with 0.18 um to spare.
 
+The power-down and fast-start devices are placed in rows of their own above row G, and the RF row and row G are left as they were.
+
+- Each new row is a list of devices in the table near the start of the layout script. Sources on vss or vdd comb onto a tap rail beside the row, and every other terminal rises in Metal3 into a wiring channel, where each net has a Metal4 track. The script picks the riser positions and packs the tracks, so a size change is one edit of the size table.
+- One channel (C) serves both NMOS rows and the lower PMOS row, and a second (CP) the boost row. Nets that leave a channel end on the existing vg1, vb23 and vbb drops, on the vbp column, on two columns east of it (boost and fastb), on the left side of the well ring (vdd) or on a port at the west edge (iref, on, fast, gb).
+- Every device with gate vbp straps it in Metal1 out to the vbp column, so it must be the last in its row. A device placed to its right with the same finger width would have its gate shorted to vbp, and the script refuses such a row.
+- MNE is one finger of 30 um by 2 um in the schematic. It is drawn as ten fingers of 3 um, which lvs merges into the same device, to keep it in a row of normal height.
+- XCK lies over the right end of channel C. Its bottom plate takes fast_k through a Metal5 tab from the fast_k track, and its top plate reaches the vbp column in TopMetal1 above the channel, so the stack down to Metal3 crosses no track.
+
+The core grew from 112.9 by 84.5 um to 122.3 by 120.7 um, and its wiring from 883 to 1746 fF, of which 728 fF is on vbp (``signoff extract`` on commit c641336). The RF nets kept their 11, 11, 24, 16 and 53 fF on src, dcg, g2, g3 and sum.
+
 With the core extracted the noise figure at slow_hot_high_res rose from 4.52 to 4.85 dB, the lowest gain fell by about 1 dB at every corner, and the lowest Rollett k fell from 2.4 to 1.64 at fast_cold (``signoff run``, schematic against extracted).
 The wiring adds only 11 to 53 fF on the RF nets. The larger part of the change comes from the RF devices being simulated finger by finger, with more gate capacitance and their own junctions, which lowers D2 to 0.90, D3 to 0.89 and the dcg response at tt to 0.70 at -57 degrees.
 
