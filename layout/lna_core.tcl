@@ -727,15 +727,15 @@ plan_row N1 C vss top top {
     {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i} {MNR6 fast_k vss fastb}
 }
 plan_row N3 C vss bottom top {
-    {MN3 in_mid in_src iref} {MN5 in_src vss on_i}
+    {MN3 in_mid in_src iref} {MN5 in_src vss on_i} {MN4 vbp in_mid iref}
     {MN2 iref ref_mid iref} {MN1 ref_mid ref_src iref} {MN6 ref_src vss vdd}
-    {MN4 vbp in_mid iref} 1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
+    1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
     {MND fast_i fast_i iref} {MNE on_i on_i iref}
 }
 plan_row PC C vdd top bottom {
-    0.8 {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
+    {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
     {MPR4 fast_i vdd fast_n} {MPR5 fastb vdd fast_i} {MPR6 fast_k vdd fastb}
-    {MPU vbp vdd on_i} {MPS6 vb23 x6 fastb} 5.0 {MPS8 gb x8 fastb}
+    {MPU vbp vdd on_i} {MPS6 vb23 x6 fastb} {MPS8 gb x8 fastb}
     {MPF6 x6 vdd vbp} {MPF8 x8 vdd vbp}
 }
 plan_row PB CP vdd bottom top {
