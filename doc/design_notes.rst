@@ -180,7 +180,7 @@ The power-down and fast-start devices are placed in rows of their own above row 
 - MNE is one finger of 30 um by 2 um in the schematic. It is drawn as ten fingers of 3 um, which lvs merges into the same device, to keep it in a row of normal height.
 - XCK lies over the right end of channel C. Its bottom plate takes fast_k through a Metal5 tab from the fast_k track, and its top plate reaches the vbp column in TopMetal1 above the channel, so the stack down to Metal3 crosses no track.
 
-The core grew from 112.9 by 84.5 um to 122.3 by 120.7 um, and its wiring from 883 to 1746 fF, of which 728 fF is on vbp (``signoff extract`` on commit c641336). The RF nets kept their 11, 11, 24, 16 and 53 fF on src, dcg, g2, g3 and sum.
+The core grew from 112.9 by 84.5 um to 117.9 by 120.0 um, and its wiring from 883 to 1743 fF, of which 725 fF is on vbp (``signoff extract`` on commit 6ab0063). The RF nets kept their 11, 11, 24, 16 and 53 fF on src, dcg, g2, g3 and sum.
 
 With the core extracted the noise figure at slow_hot_high_res rose from 4.52 to 4.85 dB, the lowest gain fell by about 1 dB at every corner, and the lowest Rollett k fell from 2.4 to 1.64 at fast_cold (``signoff run``, schematic against extracted).
 The wiring adds only 11 to 53 fF on the RF nets. The larger part of the change comes from the RF devices being simulated finger by finger, with more gate capacitance and their own junctions, which lowers D2 to 0.90, D3 to 0.89 and the dcg response at tt to 0.70 at -57 degrees.
