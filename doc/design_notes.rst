@@ -152,6 +152,212 @@ Every mirror and RF device now keeps at least 157 mV over VDSAT at the five corn
 MN1 and MN3, the long lower devices of the reference stacks, run in triode by design and are left out of the margins.
 The smallest margin at the crossings is 75 mV, on MN2 at ff, 1.08 V, 85 C with wcs passives (``make crossings``, core extracted).
 
+Cascode mirrors in weak inversion
+---------------------------------
+
+We made three attempts at the specification's wide-swing cascode PMOS mirrors, on the schematic core with the plain mirrors' power-down not yet in it.
+The third holds 50 mV over VDSAT at every corner and crossing, but it is not in this release.
+The power-down, its fast start and the redrawn core were closed on the plain mirrors, and the third attempt adds a cascode gate (vbc) that must be cut, pulled and woken as well, and about 5000 um of PMOS to draw.
+The sizes below are those of the third attempt.
+In it each replica is fed by a mirror device (MP4, MP6, MP8) and a cascode (MP5, MP7, MP9), with the cascode gates on vbc and the mirror drains on vg1_mid, vb23_mid and vbb_mid.
+MP2 stays a plain diode on vbp. A cascode in its branch would need a vsg of at least 0.36 V at slow_hot, more than the 0.335 V that this diode has there.
+vbc comes from its own 10 uA branch, a PMOS diode MP1 fed by MN6 and MN5, a copy of the MN2 and MN1 stack (bias_mid).
+MR2 and MR3 are cut to the size of MR1, so the bias draws about 0.3 mA less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (W / L, fingers)
+     - net or branch
+   * - MP1
+     - 2.6 / 0.25 um, 1
+     - cascode bias diode, vbc
+   * - MN6, MN5
+     - 16 / 0.5 um, 2, and 4 / 8 um, 2
+     - 10 uA into vbc, MN5 in triode by design
+   * - MP2
+     - 1000 / 0.25 um, 100
+     - 100 uA diode, vbp
+   * - MP4, MP5
+     - 2300 / 0.25 um, 230 each
+     - vg1 (MR1)
+   * - MP6, MP7
+     - 1690 / 0.25 um, 169 each
+     - vb23 (MR2)
+   * - MP8, MP9
+     - 1060 / 0.25 um, 106 each
+     - vbb (MR3)
+   * - MR2, MR3
+     - 6 / 0.13 um, 3 each (0.78 um^2), were 10 and 16 um
+     - 1/32 of M2 and 1/26.7 of Mb
+
+The budget is tightest in the MR1 branch at slow_hot, where vg1 leaves 0.377 V under vdd.
+The model's VDSAT does not fall below about 4 kT/q, which is 123 mV at 85 C and 80 mV at -40 C, so the two devices need at least 346 mV there, and more at any finite size (one PMOS in an ngspice operating-point sweep, ss).
+At 0.1 uA/um and L of 0.25 um VDSAT is 131 mV at 85 C, which leaves a window of about 15 mV for the split between mirror and cascode.
+A shorter L reaches the same density with less gate area. At L of 1 um the same VDSAT needs 0.07 uA/um and about five times the area.
+
+MP1 sets the split. The mirror's vds is MP1's vsg less the cascode's, and it must stay within the window over temperature and process.
+
+- MP1 of 5 by 0.5 um gave a mirror vds of 122 mV at slow_cold against 171 mV at slow_hot, too far apart for both windows.
+- MP1 of 2 by 0.13 um brought slow_cold to 156 mV against 186 mV at slow_hot, but the vds fell to 157 mV at ff, 1.08 V, 85 C, 28 mV short of its window.
+- MP1 at L of 0.25 um lies between the two. At 2.6 um it gives 141 to 186 mV at every corner and crossing, so it is kept.
+- These MP1 runs are the tone bench at slow_hot, slow_cold and the ff and tt crossings at 1.08 V and 85 C, with the mirrors of attempt 3.
+- An MP1 too weak for 10 uA pulls vbc down until MN6 leaves saturation, and the branch current, not MP1's size, then sets the split.
+- A cascode bias from 10 uA through an rppd resistor keeps the split flat over temperature. The resistor's corners (234 to 286 ohm per square) move it by about 30 mV, twice the window at slow_hot, so it was not pursued (an ngspice deck of one branch, not ``signoff``).
+
+Every figure below is the tone bench at 800 ns, before its tone, on the schematic core (``signoff sim`` on a configuration that includes signoff/lna.toml and adds the seven crossings of doc/crossings.rst and tt at 1.08 and 1.32 V, with ``--schematic``).
+Margins are vds - vdsat in mV, and the currents are in mA.
+
+The plain mirrors, for reference:
+
+=================  ===  ===  ===  ===  ====  ====  ====  ====
+corner             MP2  MP4  MP6  MP8  M1    M2    M3    Mb
+=================  ===  ===  ===  ===  ====  ====  ====  ====
+tt                 296  382  429  474  1.97  6.06  1.52  3.26
+slow_hot           290  216  262  310  1.82  5.61  1.40  3.01
+slow_hot_high_res  290  213  262  310  1.81  5.50  1.37  2.92
+slow_cold          392  213  257  299  1.77  5.33  1.33  2.82
+fast_cold          299  546  593  636  2.12  6.47  1.62  3.48
+ff_hot_wcs_wcs     195  323  372  419  1.93  5.93  1.48  3.17
+ff_hot_bcs_bcs     195  325  372  419  1.95  6.06  1.52  3.28
+tt_hot_typ_typ     244  269  317  365  1.88  5.77  1.44  3.10
+ss_hot_wcs_wcs     290  213  262  310  1.81  5.50  1.37  2.92
+ss_hot_bcs_wcs     290  216  262  310  1.82  5.61  1.40  3.01
+ss_cold_wcs_bcs    393  445  490  533  1.99  6.05  1.51  3.23
+ff_cold_bcs_bcs    299  549  593  636  2.12  6.59  1.65  3.58
+=================  ===  ===  ===  ===  ====  ====  ====  ====
+
+From 1.08 to 1.32 V at tt the RF currents rise by 11.9 % (M1), 13.0 % (M2 and M3) and 14.2 % (Mb).
+
+Attempt 1: deeper weak inversion, replicas as before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every PMOS is at L of 0.5 um and 0.1 uA/um (MP2 1000 um, MP4 and MP5 2170 um, MP6 to MP9 2670 um), and MP1 is 2 by 0.5 um.
+
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+corner             MP2  MP4/6/8  MP5  MP7  MP9  MN6  M1    M2    M3    Mb
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+tt                 234  85       218  264  308  230  1.93  5.91  1.48  3.17
+slow_hot           214  55       62   109  156  60   1.82  5.56  1.39  2.96
+slow_hot_high_res  214  55       60   109  157  60   1.80  5.44  1.36  2.85
+slow_cold          346  50       107  151  192  189  1.71  5.10  1.28  2.60
+fast_cold          252  97       394  439  481  441  2.01  6.14  1.53  3.29
+ff_hot_wcs_wcs     117  89       132  181  228  97   1.92  5.87  1.47  3.13
+ff_hot_bcs_bcs     117  89       134  181  228  97   1.94  6.00  1.50  3.24
+tt_hot_typ_typ     167  76       93   141  189  71   1.87  5.72  1.43  3.05
+ss_hot_wcs_wcs     214  55       60   109  157  60   1.80  5.44  1.36  2.83
+ss_hot_bcs_wcs     214  55       62   109  157  60   1.82  5.55  1.39  2.95
+ss_cold_wcs_bcs    347  82       311  355  397  384  1.89  5.72  1.43  3.03
+ff_cold_bcs_bcs    252  97       396  439  481  441  2.02  6.25  1.56  3.39
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+
+From 1.08 to 1.32 V at tt the RF currents rise by 10.2 % (M1), 11.5 % (M2), 11.4 % (M3) and 13.4 % (Mb).
+The RF currents are 2 to 3 % under the plain mirrors' at tt, because the output ratios were not trimmed.
+Every mirror and cascode keeps 50 mV, with 0.2 mV to spare on MP4 at slow_cold.
+vbp carries 4255 um^2 of gate, twice the plain mirrors' 2040 um^2, and vbc another 3755 um^2. The wake-up would have more to recharge, not less, so the attempt was not kept.
+
+Attempt 2: self-cascode PMOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each mirror is a composite of an upper device at L of 1 um (MP2, MP4, MP6, MP8) and a lower one at L of 0.25 um (MP3, MP5, MP7, MP9), with both gates on vbp and a width-to-length ratio of 16 between them. The replicas are those of attempt 3.
+
+=================  =========  ===  ===  ===  ===  ====  ====  ====  ====
+corner             MP2/4/6/8  MP3  MP5  MP7  MP9  M1    M2    M3    Mb
+=================  =========  ===  ===  ===  ===  ====  ====  ====  ====
+tt                 -53        240  310  358  404  2.06  6.28  1.57  3.38
+slow_hot           -60        224  133  182  230  1.92  5.86  1.47  3.15
+slow_hot_high_res  -60        224  130  182  230  1.91  5.74  1.44  3.05
+slow_cold          -52        359  161  208  250  1.88  5.62  1.40  2.97
+fast_cold          -48        259  489  537  580  2.19  6.65  1.66  3.57
+ff_hot_wcs_wcs     -55        119  232  283  331  2.01  6.12  1.53  3.27
+ff_hot_bcs_bcs     -55        119  235  283  331  2.03  6.26  1.57  3.39
+tt_hot_typ_typ     -57        171  182  232  280  1.97  6.00  1.50  3.22
+ss_hot_wcs_wcs     -60        224  130  182  230  1.91  5.74  1.44  3.05
+ss_hot_bcs_wcs     -60        224  133  182  230  1.92  5.86  1.47  3.15
+ss_cold_wcs_bcs    -50        360  393  441  484  2.09  6.29  1.57  3.36
+ff_cold_bcs_bcs    -48        259  492  537  580  2.20  6.77  1.69  3.68
+=================  =========  ===  ===  ===  ===  ====  ====  ====  ====
+
+From 1.08 to 1.32 V at tt the RF currents rise by 10.6 % (M1), 11.8 % (M2 and M3) and 13.1 % (Mb).
+Every upper device is 46 to 60 mV under VDSAT.
+In weak inversion the upper device's vds is about kT/q times the logarithm of the ratio, so 4 kT/q plus 50 mV needs a ratio near 280 at 85 C and 660 at -40 C.
+A ratio of 660 gives the upper device about 200 mV at slow_hot, which leaves the lower one 177 mV against the 173 mV that it needs even at zero current density. No practical size holds, so the attempt was rejected.
+
+Attempt 3: smaller replicas and short mirrors (holds, not built)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes are those of the table at the top of this section.
+The first run, with the plain mirrors' ratios, left the RF currents 5.5 % low at tt, because MP2's diode sits at 0.34 V of vds and the cascoded mirrors at 0.17 V. The output mirrors were widened by 6 % for it.
+
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+corner             MP2  MP4/6/8  MP5  MP7  MP9  MN6  M1    M2    M3    Mb
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+tt                 224  55       242  288  333  272  1.96  5.98  1.49  3.22
+slow_hot           204  55       58   105  153  69   1.86  5.67  1.42  3.04
+slow_hot_high_res  204  55       55   105  153  69   1.84  5.55  1.39  2.95
+slow_cold          347  52       105  148  189  184  1.70  5.08  1.27  2.69
+fast_cold          247  53       429  475  516  490  2.02  6.15  1.54  3.32
+ff_hot_wcs_wcs     98   51       157  207  255  151  1.98  6.03  1.51  3.23
+ff_hot_bcs_bcs     98   51       159  207  255  151  2.00  6.17  1.54  3.34
+tt_hot_typ_typ     151  53       107  156  203  108  1.92  5.85  1.46  3.14
+ss_hot_wcs_wcs     204  55       55   105  153  69   1.84  5.55  1.39  2.95
+ss_hot_bcs_wcs     204  55       58   105  153  69   1.86  5.67  1.42  3.04
+ss_cold_wcs_bcs    348  56       337  381  422  413  1.87  5.64  1.41  3.02
+ff_cold_bcs_bcs    247  53       432  475  516  490  2.03  6.26  1.57  3.41
+=================  ===  =======  ===  ===  ===  ===  ====  ====  ====  ====
+
+From 1.08 to 1.32 V at tt the RF currents rise by 10.0 % (M1), 11.3 % (M2 and M3) and 12.7 % (Mb).
+Every mirror and cascode keeps at least 50.8 mV over VDSAT (MP4 at ff, 1.08 V, 85 C), and MN6 at least 69 mV.
+The smallest margin at each corner and crossing is 51 to 56 mV, so any change to the replicas, the mirrors or MP1 must be checked at all twelve again.
+The cascodes take only 1.5 to 1.9 points off the supply sensitivity, because most of it comes from the RF devices' own drains, which move with vdd.
+
+The replicas' spread was read from 30 fixed-seed mismatch samples of the tone bench at tt, schematic core.
+The sigma over the mean of the RF current, which includes the mirrors' own mismatch, is 4.1 % for M1, 4.0 % for M2 and 4.2 % for Mb, within 5 %.
+With the plain mirrors and larger MR2 and MR3, 10 samples gave 2.1 %, 3.7 % and 4.2 %.
+
+The RF rows moved little (``signoff sim``, ac, noise and tone, schematic core, the plain mirrors against attempt 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, plain
+     - tt, cascode
+     - slow_hot, plain
+     - slow_hot, cascode
+   * - gain, lowest in band (dB)
+     - 19.85
+     - 19.76
+     - 18.50
+     - 18.57
+   * - S11, highest in band (dB)
+     - -10.09
+     - -10.17
+     - -10.99
+     - -10.93
+   * - noise figure, highest in band (dB)
+     - 3.71
+     - 3.72
+     - 4.60
+     - 4.58
+   * - power (mW)
+     - 16.49
+     - 15.95
+     - 13.76
+     - 13.63
+
+The ten mismatch samples of the noise bench at slow_hot read 4.65 dB at worst.
+
+vbp carried 2040 um^2 of PMOS gate at L of 1 um, about 20 pF by gate area and 13 pF from the model's gate capacitance at the tt bias (6.4 fF/um^2 at 0.42 uA/um).
+It now carries 1512 um^2 at L of 0.25 um, about 15 pF by gate area and 3.8 pF from the model (2.5 fF/um^2 at 0.1 uA/um), under a third of before.
+Both model figures come from a single PMOS operating point in ngspice, not from the circuit.
+vbc is a new net with 1262 um^2 of cascode gate (about 3 pF by the same estimate), and only MP1's 10 uA drives it, so a wake-up must speed up vbc as well as vbp.
+MN5 and MN6 add 40 um^2 of gate to iref.
+After the supply ramp the supply current drifts by at most 0.024 % between the two halves of the tone bench's idle window (ff, 1.08 V, 85 C), against 0.012 % with the plain mirrors, so the bias still settles before the tone.
+
+The drawn core is not redrawn yet, so ``signoff run``, the extracted figures and ``make crossings`` still belong to the plain mirrors, and none of them was run on this circuit.
+
 Bias start-up
 -------------
 
@@ -160,6 +366,25 @@ The mirrors start about 180 ns into the supply ramp and settle with a constant o
 A fast wake-up will need less gate area on iref, for example a shorter MN3 at the same W/L.
 The supply-ramp benches first applied the tone at 400 ns, when the supply current was still 2.5 % below its final value.
 They now wait until 800 ns and print the drift of the supply current between the two halves of the idle window.
+
+Power-down and fast start
+-------------------------
+
+The on and fast inputs are received by kit-MOS inverters on vdd (MPR1 to MNR6), so every switch gate swings rail to rail on the analog supply.
+In power-down MN5 cuts the reference copy (MN3, MN4), MPU pulls vbp to vdd and MNU1 to MNU3 pull vg1, vb23 and vbb to vss.
+MN6, an always-on device of MN5's size ratio, sits in the reference diode stack so that the copy still matches it.
+MN1 and MN3 were cut to a sixteenth of their gate area and MN2 and MN4 to a quarter, so that iref carries less channel charge to kick when the copy is cut or restored.
+During fast a boost diode (MPB with its switch MPBS and its sink MNB, MNBS) joins MP2, boost mirrors (MPF4, MPF6, MPF8 through MPS4, MPS6, MPS8) charge Cg and the replica nodes, and switched replicas (MRF1 to MRF3) take the extra current, so each bias node heads for its own final value.
+PMOS-led bypass switches across Rf2, Rf3 and Rfb (lna_passive) let g2, g3 and gb follow their replicas, and open on a slow gate ramp from long-channel drivers.
+
+These failures were met while it was designed at tt with the wake bench's timing (schematic core):
+
+- The feed Rfb and Cc4 settle with about 26 ns, and the 1.5 pC step that the summing node couples into gb as M2 turns on was still on gb at ready. gb now has its own switched replica (MRF3) during fast and a smaller bypass switch (MPWB, 8 um).
+- As fast falls, the switched-out boost devices kicked iref and vbp. XCK couples the opposite edge of fast (fast_k) into vbp, and MND, a dummy on iref driven from fast_i, gives iref the opposite charge.
+- As on rises, the reference copy's channel charge came out of iref. MNE, a dummy on iref driven from on_i, gives it back.
+- The receivers were sized so that the bypass switches open before the boost devices are switched out.
+
+With the first of these designs the wake bench read 80.5 ns to ready, 21.0 dB of gain from ready on, 0.49 dB of gain error and 0.028 uA in power-down at tt, with gb still 14 mV off at ready (``signoff sim signoff/lna.toml wake --corner tt --schematic``).
 
 Drawn core
 ----------
@@ -235,4 +460,6 @@ Bench and tool faults
 - The names of a device's total noise vectors end with a space, so the noise bench read the channel noise through the ``_idid`` vectors, until the extracted core renumbered the devices and those figures went.
 - A second ``--tcl`` option to xschem replaces the first, so ``set top_is_subckt 1`` was lost and the .subckt lines came out commented. The Makefile passes both settings in one option.
 - ngspice warns that the coil subcircuit is redefined, because each cell netlist brings its own copy. The copies are identical, so the warning is harmless.
+- The first full run of the wake bench with the core extracted stopped at its 20-minute limit at all five corners, with other simulations sharing the cores. The bench now has 60 minutes.
+- ngspice reads ``>`` in a ``let`` of the .control section as an output redirect, so the wake bench's window check wrote a file named ``0.99)``. It compares with ``gt``.
 - The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.

@@ -157,3 +157,74 @@ The first cut was reviewed there with ``signoff run`` and a one-point .noise bre
      - serious
      - Plain PMOS mirrors of 1 um length in place of the cascodes, since two PMOS devices can't share the 0.375 V left over the replica gates at 1.08 V with 50 mV each.
      - The tone bench prints vds - vdsat of every mirror and RF device and their minimum (margin_min_mv), at least 167 mV at the five corners. ``make crossings`` judges it against 50 mV, and its smallest value is 75 mV on MN2 at ff, 1.08 V, 85 C.
+
+Review of the later mode
+------------------------
+
+The power-down, the fast start and the sequencer were reviewed against the cells as built, by reading and hand calculation.
+Each finding is covered by the wake bench (``signoff run``, every corner, core extracted), the logic bench, or a run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Cutting the reference copy moves about 0.5 pC of channel charge on iref, so iref is still 25 to 50 mV off at ready and the gain 0.8 to 1.9 dB off.
+     - serious
+     - MN1 to MN4 shrunk from about 400 to 44 um^2 of gate, and the dummies MND and MNE give iref back the charge that fast and on move.
+     - The wake bench prints iref_error_long_mv and iref_error_short_mv, and the wake_settled row. gain_mismatch was rerun with the change.
+   * - L2
+     - Bypass switches of 5 fF are as resistive as the feeds, so g2 settles with 7 to 10 ns and ready needs 9 to 11 cycles.
+     - serious
+     - PMOS-led switches of 24 um with a 6 um NMOS across Rf2, 4 um across Rf3, and 8 um across Rfb with a switched replica on gb during fast.
+     - The wake bench's g2, g3 and gb errors at ready, and the nf and gain rows with the switches off.
+   * - L3
+     - A 10 mV injection on the gates costs 0.76 dB of gain.
+     - serious
+     - The switches open on a slow gate ramp from long-channel drivers, and N_SETTLE (4 cycles) covers the feeds' decay.
+     - The wake bench's gate errors at ready, and wake_settled.
+   * - L4
+     - A tone over the whole 1.5 us run costs 30 to 40 tone benches a corner.
+     - serious
+     - The tone runs only from 20 ns before each expected ready to 15 ns after it and over the final 20 ns, with a 100 ps step limit. The bench refuses to print a gain when ready falls outside the tone.
+     - The wake bench's CPU time at each corner (below).
+   * - L5
+     - A fixed pull on vbp lands 20 to 50 mV off across the corners.
+     - serious
+     - During fast a boost diode and its sink join MP2, so vbp converges to its own value, and XCK cancels the kick as fast falls.
+     - The wake bench prints vbp_error_long_mv and vbp_error_short_mv.
+   * - m1
+     - The cut of MN4's branch is a switch in series with a mirror device.
+     - minor
+     - MN5 is 10 um in 10 fingers, with the matching MN6 in the reference stack.
+     - Not yet covered. No bench prints MN5's drop, because measure/bias.py leaves the switches out of its margins, so the 20 mV has not been read with the core extracted.
+   * - m2
+     - An active-high power-down leaves the LNA on while dvdd is off, and a line from a lower dvdd leaks through the vdd-side receivers.
+     - minor
+     - on and fast are active high, so 0 V on both is power-down.
+     - ``make wake-crossings`` runs the wake bench with dvdd 0.24 V below and above vdd (scripts/wake_crossings.toml).
+   * - m3
+     - en raised on the bench's clock edge lands in the flop's setup window, so the count can differ by a cycle between corners.
+     - minor
+     - The wake bench launches en from a kit flop on the buffered clock, half a cycle after D changes.
+     - The wake_ready row at every corner.
+   * - m4
+     - Gating the clock in OFF can lock out the reset synchroniser.
+     - minor
+     - The synchroniser and the en flop run on the free clock, and the gate opens on raw en.
+     - The logic bench (logic_bench row), with one-cycle en pulses and resets mid-sequence.
+   * - m5
+     - Leakage is highest at ff, 85 C, 1.32 V, which no locked corner reaches.
+     - minor
+     - None needed if it holds there.
+     - ``make wake-crossings``, corner ff_hot_high.
+   * - m6
+     - A reference returned to vdd adds 0.3 to 0.6 uA to pd_current.
+     - minor
+     - The wake bench feeds the reference and its 1 Mohm from their own source.
+     - The pd_current row.
