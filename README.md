@@ -56,7 +56,16 @@ Every other bench ties on to vdd and fast to vss, the state that the sequencer h
 The wake bench (benches/wake.sp) ramps the supplies, releases rst_n, holds en low for about 700 ns, wakes the LNA, drops en for a short power-down of 80 ns and wakes it again.
 It reads the 6.5 GHz gain over the 10 ns after each ready against the gain at the end of the run.
 
-WAKE_TABLE
+| corner | en sampled to ready (ns) | gain from ready (dB) | gain error (dB) | power-down current (uA) |
+|---|---|---|---|---|
+| tt | 80.49 | 20.21 | 0.33 | 0.029 |
+| slow_hot | 80.70 | 18.14 | 0.007 | 0.058 |
+| slow_hot_high_res | 80.70 | 18.21 | 0.011 | 0.058 |
+| slow_cold | not finished | | | |
+| fast_cold | 80.37 | 21.86 | 0.36 | 0.018 |
+
+The figures come from `signoff sim signoff/lna.toml wake` with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA. The slow_cold run had not finished when these figures were taken, so that corner is judged only by the CI run.
+The wake bench takes more than 20 minutes of CPU a corner with the core extracted.
 
 ![One wake-up at tt](doc/wake.png)
 
