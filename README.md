@@ -61,10 +61,10 @@ It reads the 6.5 GHz gain over the 10 ns after each ready against the gain at th
 | tt | 80.49 | 20.21 | 0.33 | 0.029 |
 | slow_hot | 80.70 | 18.14 | 0.007 | 0.058 |
 | slow_hot_high_res | 80.70 | 18.21 | 0.011 | 0.058 |
-| slow_cold | not finished | | | |
+| slow_cold | 80.72 | 16.37 | 3.31 (misses 1 dB, pending) | 0.003 |
 | fast_cold | 80.37 | 21.86 | 0.36 | 0.018 |
 
-The figures come from `signoff sim signoff/lna.toml wake` with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA. The slow_cold run had not finished when these figures were taken, so that corner is judged only by the CI run.
+The figures come from `signoff sim signoff/lna.toml wake` with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA. At slow_cold the gain error misses the 1 dB limit, and the row stands in signoff/pending.
 The wake bench takes more than 20 minutes of CPU a corner with the core extracted.
 
 ![One wake-up at tt](doc/wake.png)
