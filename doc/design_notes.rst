@@ -159,6 +159,7 @@ We made three attempts at the specification's wide-swing cascode PMOS mirrors, o
 The third holds 50 mV over VDSAT at every corner and crossing, but it is not in this release.
 The power-down, its fast start and the redrawn core were closed on the plain mirrors, and the third attempt adds a cascode gate (vbc) that must be cut, pulled and woken as well, and about 5000 um of PMOS to draw.
 The sizes below are those of the third attempt.
+With the power-down merged onto it, and vbc given a 40 uA branch, its own cut, a pull to vdd and a boost diode during fast, the wake bench read a gain error of 0.65 dB at tt, 1.61 and 2.27 dB at the slow, hot corners and 16.49 dB at slow_cold, where vbc was still 36 mV high at ready, and 2.52 uA in power-down at ff, 1.32 V, 85 C (``signoff sim signoff/lna.toml wake --schematic`` on that circuit, which is not in this release).
 In it each replica is fed by a mirror device (MP4, MP6, MP8) and a cascode (MP5, MP7, MP9), with the cascode gates on vbc and the mirror drains on vg1_mid, vb23_mid and vbb_mid.
 MP2 stays a plain diode on vbp. A cascode in its branch would need a vsg of at least 0.36 V at slow_hot, more than the 0.335 V that this diode has there.
 vbc comes from its own 10 uA branch, a PMOS diode MP1 fed by MN6 and MN5, a copy of the MN2 and MN1 stack (bias_mid).
