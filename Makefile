@@ -107,10 +107,21 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
-# every bench but pulse at the corner crossings, outside CI
+# CORNER CROSSINGS
+# signoff sim runs the benches at the corners that scripts/crossings.toml adds,
+# outside CI, and doc/crossings.rst is written from what it printed.
+CROSSINGS := slow_hot,ss_hot_wcs_wcs,ss_hot_bcs_wcs,tt_hot_typ_typ,ff_hot_wcs_wcs,ff_hot_bcs_bcs,ff_hot_high,ss_cold_wcs_bcs
+WAKE_CROSSINGS := ff_hot_high,dvdd_low,dvdd_high
+
 .PHONY: crossings
 crossings: netlists layout
-	tclsh scripts/crossings.tcl
+	@mkdir -p build/crossings
+	signoff sim scripts/crossings.toml ac noise sparam tone --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/crossings/benches > build/crossings/benches.log
+	signoff sim scripts/crossings.toml wake --corner $(WAKE_CROSSINGS) --samples 0 -j 3 \
+	  --out build/crossings/wake > build/crossings/wake.log
+	tclsh scripts/crossings_page.tcl build/crossings/benches.log build/crossings/wake.log > build/crossings/crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
 
 # noise figure against the cancellation ratio, schematic core at tt, outside CI
 .PHONY: cancellation
@@ -125,9 +136,3 @@ linearity: netlists model layout
 
 sweeps: netlists model layout matplotlib
 	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl sweeps
-
-# the wake bench where leakage is highest and with the supplies apart, outside CI
-.PHONY: wake-crossings
-wake-crossings: netlists layout
-	@for corner in ff_hot_high dvdd_low dvdd_high; do \
-	  signoff sim scripts/wake_crossings.toml wake --corner $$corner || exit 1; done

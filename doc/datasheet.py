@@ -41,7 +41,19 @@ LABELS = {
     "function_typical": "UWB pulse gain from a supply ramp",
     "nf_typical": "noise figure at tt, stretch",
     "iip3_band": "input IP3, lowest across the band, stretch",
+    "wake_ready": "en sampled high to ready",
+    "wake_gain": "6.5 GHz gain from ready on",
+    "wake_settled": "gain from ready against settled gain",
+    "pd_current": "vdd current in power-down",
+    "logic_bench": "sequencer bench failures",
+    "logic_reset": "sequencer outputs unknown after reset",
+    "flow_violations": "sequencer flow violations",
+    "flow_setup_slow": "sequencer setup slack, slow",
+    "flow_hold_slow": "sequencer hold slack, slow",
+    "flow_setup_fast": "sequencer setup slack, fast",
+    "flow_hold_fast": "sequencer hold slack, fast",
 }
+SEQUENCER_BENCH = "logic"
 TRANSISTORS = "transistors, extracted core"
 SOURCES = {"model.gain_error_db": "model against transistors"}
 MODEL_BENCH = "model"
@@ -234,6 +246,9 @@ def row_figures(row, corners, values):
     row_corners = row.get("corners", corners)
     samples = row.get("samples")
     figures = {}
+    # a row whose bench is not built yet has no figure anywhere, and the run lists it as pending
+    if not any(key[0] == name for key in values):
+        return None
     for corner in row_corners:
         if samples:
             keys = [(name, corner, sample) for sample in range(1, samples + 1)]
@@ -276,6 +291,8 @@ def source_of(row):
     bench = row["figure"].split(".")[0]
     if row["figure"] in SOURCES:
         return SOURCES[row["figure"]]
+    if bench == SEQUENCER_BENCH:
+        return "RTL in Icarus"
     return "model" if bench == MODEL_BENCH else TRANSISTORS
 
 
@@ -286,6 +303,10 @@ def results(corners, rows, values, report):
         figures = row_figures(row, names, values)
         unit = f" ({row['unit']})" if row.get("unit") else ""
         cells = [LABELS.get(row["name"], row["name"]) + unit, limit_text(row), source_of(row)]
+        if figures is None:
+            cells += ["-" for corner in names]
+            table.append({"row": row, "cells": cells + ["pending, no bench"], "figures": {}, "status": "pending"})
+            continue
         cells += [spread(figures[corner]) if corner in figures else "-" for corner in names]
         status = status_of(row, figures, report)
         table.append({"row": row, "cells": cells + [status], "figures": figures, "status": status})
@@ -298,6 +319,9 @@ def not_met(table):
         if entry["status"] in ("met", "stretch met"):
             continue
         row, figures = entry["row"], entry["figures"]
+        if entry["status"] == "pending":
+            lines.append(f"- The row {row['name']} has no bench yet and stands in signoff/pending.")
+            continue
         flat = [(value, corner) for corner, sample in figures.items() for value in sample]
         value, corner = min(flat) if "min" in row else max(flat)
         count = sum(any(outside(row, value) for value in sample) for sample in figures.values())

@@ -207,7 +207,7 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
      - An active-high power-down leaves the LNA on while dvdd is off, and a line from a lower dvdd leaks through the vdd-side receivers.
      - minor
      - on and fast are active high, so 0 V on both is power-down.
-     - ``make wake-crossings`` runs the wake bench with dvdd 0.24 V below and above vdd (scripts/wake_crossings.toml).
+     - ``make crossings`` runs the wake bench with dvdd 0.24 V below and above vdd (corners dvdd_low and dvdd_high of scripts/crossings.toml).
    * - m3
      - en raised on the bench's clock edge lands in the flop's setup window, so the count can differ by a cycle between corners.
      - minor
@@ -222,7 +222,7 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
      - Leakage is highest at ff, 85 C, 1.32 V, which no locked corner reaches.
      - minor
      - None needed if it holds there.
-     - ``make wake-crossings``, corner ff_hot_high.
+     - ``make crossings``, corner ff_hot_high.
    * - m6
      - A reference returned to vdd adds 0.3 to 0.6 uA to pd_current.
      - minor

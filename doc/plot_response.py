@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 from nf import noise_figure_db  # noqa: E402
 from wrdata import read_table, real_column  # noqa: E402
 
-CORNERS = ["tt", "slow_hot", "slow_hot_high_res", "slow_cold", "fast_cold"]
+CORNERS = ["tt", "slow_hot_high_res", "slow_cold", "fast_cold", "fast_cold_low_res"]
 RUN = ROOT / "build" / "signoff" / "lna" / "spec"
 LIMITS = {"gain": 10, "s11": -7, "nf": 5.5}
 
