@@ -18,8 +18,7 @@ Bg2 g2 0 v = {bias_g2} + {ratio_g2}*v(x)
 Bg3 g3 0 v = {bias_g3} + {ratio_g3}*v(x)
 Vdcg dcg 0 {bias_dcg}
 Vsum sum 0 {bias_sum}
-Vgb gb 0 {bias_gb}
-xcore src dcg vg1 g2 g3 sum vb23 vbb gb iref vdd 0 vdd 0 lna_core
+xcore src dcg vg1 g2 g3 sum vb23 vbb gb_boost iref vdd 0 vdd 0 lna_core
 Cvg1 vg1 0 1p
 
 .control

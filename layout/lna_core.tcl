@@ -22,7 +22,6 @@ set size {
     MNR6 {nmos 4 0.13 2}
     MNS4 {nmos 30 0.13 10}
     MNS6 {nmos 30 0.13 10}
-    MNS8 {nmos 30 0.13 10}
     MP2 {pmos 240 1 24}
     MP4 {pmos 520 1 52}
     MP6 {pmos 640 1 64}
@@ -34,7 +33,6 @@ set size {
     MPF6 {pmos 390 0.5 39}
     MPS6 {pmos 20 0.13 4}
     MPF8 {pmos 390 0.5 39}
-    MPS8 {pmos 20 0.13 2}
     MPU {pmos 2 0.13 1}
     MPR1 {pmos 1 0.13 1}
     MPR2 {pmos 1 0.13 1}
@@ -47,7 +45,6 @@ set size {
     MR3 {nmos 16 0.13 8}
     MRF1 {nmos 6 0.13 3}
     MRF2 {nmos 10 0.13 5}
-    MRF3 {nmos 16 0.13 8}
     M1 {nmos 48 0.13 24}
     M2 {nmos 192 0.13 96}
     M3 {nmos 48 0.13 24}
@@ -722,7 +719,6 @@ plan_row N1 C vss top top {
     {MRF1 vg1 deg_fast vg1} {RF1 rf1_src deg_fast}
     {MNU1 vg1 vss onb} {MNU2 vb23 vss onb} {MNU3 vbb vss onb}
     {MNS4 rf1_src vss fast_i} {MRF2 vb23 rf2_src vb23} {MNS6 rf2_src vss fast_i}
-    {MRF3 gb rf3_src gb} {MNS8 rf3_src vss fast_i}
     {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
     {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i} {MNR6 fast_k vss fastb}
 }
@@ -735,8 +731,8 @@ plan_row N3 C vss bottom top {
 plan_row PC C vdd top bottom {
     {MPR1 onb vdd on} {MPR2 on_i vdd onb} {MPR3 fast_n vdd fast}
     {MPR4 fast_i vdd fast_n} {MPR5 fastb vdd fast_i} {MPR6 fast_k vdd fastb}
-    {MPU vbp vdd on_i} {MPS6 vb23 x6 fastb} {MPS8 gb x8 fastb}
-    {MPF6 x6 vdd vbp} {MPF8 x8 vdd vbp}
+    {MPU vbp vdd on_i} {MPS6 vb23 x6 fastb}
+    {MPF6 x6 vdd vbp} {MPF8 gb_boost vdd vbp}
 }
 plan_row PB CP vdd bottom top {
     {MPBS vbp boost fastb} {MPS4 vg1 x4 fastb} {MPB boost vdd vbp} {MPF4 x4 vdd vbp}
@@ -758,7 +754,7 @@ foreach name [array names plan] {
 set vbp_x [expr {$widest + 0.7}]
 array set spine [list vg1 $mr1_via vb23 $vb23_x vbb $mr3_via vbp $vbp_x vdd -1.5 \
     boost [expr {$vbp_x + 0.7}] fastb [expr {$vbp_x + 1.4}]]
-array set port {iref 1 on 1 fast 1 gb 1}
+array set port {iref 1 on 1 fast 1 gb_boost 1}
 set right [expr {$vbp_x + 2.2}]
 
 # XCK sits at the right end of the channel; fast_k reaches its bottom plate

@@ -13,6 +13,7 @@ Cg2 g2 vss 5f
 Cg3 g3 vss 3f
 * core's sum port to Lpl and Ls4, 100 um
 Csum sum vss 10f
-* Cc4 bottom plate to the buffer gate, 100 um
-Cgb gb vss 10f
+* Cc4 bottom plate to the buffer gate, 100 um, and a 30 um spur to Rfb, its
+* bypass switch and the gb fast-start devices beside it
+Cgb gb vss 13f
 .ends lna_wires

@@ -12,7 +12,7 @@ C {ipin.sym} -600 -240 0 0 {name=p5 lab=g3}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=sum}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=vb23}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=vbb}
-C {iopin.sym} -700 -120 0 0 {name=p14 lab=gb}
+C {opin.sym} -700 -120 0 0 {name=p14 lab=gb_boost}
 C {ipin.sym} -600 -80 0 0 {name=p9 lab=iref}
 C {ipin.sym} -600 40 0 0 {name=p12 lab=on}
 C {ipin.sym} -600 80 0 0 {name=p13 lab=fast}
@@ -242,14 +242,9 @@ C {lab_pin.sym} -1780 1120 0 1 {name=l415 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1240 0 0 {name=MPF8 l=0.5u w=390u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 1210 0 1 {name=l416 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1240 0 0 {name=l417 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1780 1270 0 1 {name=l418 sig_type=std_logic lab=x8}
+C {lab_pin.sym} -1780 1270 0 1 {name=l418 sig_type=std_logic lab=gb_boost}
 C {lab_pin.sym} -1780 1240 0 1 {name=l419 sig_type=std_logic lab=vdd}
-T {half of MP8 again, straight into gb while fast is high} -1710 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1360 0 0 {name=MPS8 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1780 1330 0 1 {name=l420 sig_type=std_logic lab=x8}
-C {lab_pin.sym} -1820 1360 0 0 {name=l421 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} -1780 1390 0 1 {name=l422 sig_type=std_logic lab=gb}
-C {lab_pin.sym} -1780 1360 0 1 {name=l423 sig_type=std_logic lab=vdd}
+T {half of MP8 again, into gb through MPS8 in lna_passive while fast is high} -1710 1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1480 0 0 {name=MRF1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1450 0 1 {name=l424 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} -1820 1480 0 0 {name=l425 sig_type=std_logic lab=vg1}
@@ -275,17 +270,6 @@ C {lab_pin.sym} -1780 1930 0 1 {name=l438 sig_type=std_logic lab=rf2_src}
 C {lab_pin.sym} -1820 1960 0 0 {name=l439 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 1990 0 1 {name=l440 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 1960 0 1 {name=l441 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 2080 0 0 {name=MRF3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1780 2050 0 1 {name=l442 sig_type=std_logic lab=gb}
-C {lab_pin.sym} -1820 2080 0 0 {name=l443 sig_type=std_logic lab=gb}
-C {lab_pin.sym} -1780 2110 0 1 {name=l444 sig_type=std_logic lab=rf3_src}
-C {lab_pin.sym} -1780 2080 0 1 {name=l445 sig_type=std_logic lab=vss}
-T {half of MR3 on gb itself, so gb lands without waiting on the feed and its switch} -1710 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 2200 0 0 {name=MNS8 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1780 2170 0 1 {name=l446 sig_type=std_logic lab=rf3_src}
-C {lab_pin.sym} -1820 2200 0 0 {name=l447 sig_type=std_logic lab=fast_i}
-C {lab_pin.sym} -1780 2230 0 1 {name=l448 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1780 2200 0 1 {name=l449 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2200 540 0 0 {name=MPR5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2180 510 0 1 {name=l500 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -2220 540 0 0 {name=l501 sig_type=std_logic lab=fast_i}

@@ -16,6 +16,7 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=vg1}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vb23}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vbb}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=fast}
+C {iopin.sym} -400 80 0 0 {name=p13 lab=gb_boost}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=peak}
@@ -190,3 +191,43 @@ C {lab_pin.sym} 2020 1330 0 1 {name=l184 sig_type=std_logic lab=bnb}
 C {lab_pin.sym} 1980 1360 0 0 {name=l185 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 2020 1390 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1360 0 1 {name=l187 sig_type=std_logic lab=vss}
+T {GB FAST START} 2600 520 0 0 0.4 0.4 {}
+T {Placed beside the gb bypass switch, so that gb does not enter the drawn core.} 2600 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 760 0 0 {name=MPS8 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l188 sig_type=std_logic lab=gb_boost}
+C {lab_pin.sym} 2580 760 0 0 {name=l189 sig_type=std_logic lab=fastb_gb}
+C {lab_pin.sym} 2620 790 0 1 {name=l190 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2620 760 0 1 {name=l191 sig_type=std_logic lab=vdd}
+T {MPF8 boost from the core into gb} 2690 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 880 0 0 {name=MRF3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 850 0 1 {name=l192 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2580 880 0 0 {name=l193 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2620 910 0 1 {name=l194 sig_type=std_logic lab=rf3_src}
+C {lab_pin.sym} 2620 880 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {half of MR3 on gb itself, so gb lands without waiting on the feed and its switch} 2690 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1000 0 0 {name=MNS8 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l196 sig_type=std_logic lab=rf3_src}
+C {lab_pin.sym} 2580 1000 0 0 {name=l197 sig_type=std_logic lab=fast_gb}
+C {lab_pin.sym} 2620 1030 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1000 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 760 0 0 {name=MPRB1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 730 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 760 0 0 {name=l201 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 3320 790 0 1 {name=l202 sig_type=std_logic lab=fastb_gb}
+C {lab_pin.sym} 3320 760 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {receivers of their own, sized as the core's, so the bypass drivers keep their edges} 3390 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 880 0 0 {name=MNRB1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 850 0 1 {name=l204 sig_type=std_logic lab=fastb_gb}
+C {lab_pin.sym} 3280 880 0 0 {name=l205 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 3320 910 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 880 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MPRB2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 970 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 1000 0 0 {name=l209 sig_type=std_logic lab=fastb_gb}
+C {lab_pin.sym} 3320 1030 0 1 {name=l210 sig_type=std_logic lab=fast_gb}
+C {lab_pin.sym} 3320 1000 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1120 0 0 {name=MNRB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 1090 0 1 {name=l212 sig_type=std_logic lab=fast_gb}
+C {lab_pin.sym} 3280 1120 0 0 {name=l213 sig_type=std_logic lab=fastb_gb}
+C {lab_pin.sym} 3320 1150 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 1120 0 1 {name=l215 sig_type=std_logic lab=vss}
