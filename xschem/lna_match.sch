@@ -20,13 +20,13 @@ C {lab_pin.sym} 200 30 0 0 {name=l4 lab=tap}
 T {Best S11 at ff and -40 C, where M1's input
 conductance is highest} 160 50 0 0 0.2 0.2 {}
 
-C {coil.sym} 400 0 0 0 {name=Lsh l=3.5n}
+C {coil.sym} 400 0 0 0 {name=Lsh l=2.5n}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=tap}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=vss}
-T {Larger lowers the noise of its loss
-at 3.1 GHz. Carries M1's 2 mA.} 360 50 0 0 0.2 0.2 {}
+T {Smaller helps S11 at 10.6 GHz, larger
+the noise at 3.1 GHz. Carries M1's 2 mA.} 360 50 0 0 0.2 0.2 {}
 
-C {coil.sym} 600 0 0 0 {name=L2 l=0.1n}
+C {coil.sym} 600 0 0 0 {name=L2 l=0.05n}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=tap}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=src}
 T {Kept short. 0.2 nH raised the noise

@@ -65,10 +65,10 @@ C {coil.sym} 1300 260 0 0 {name=Ls4 l=1.0n}
 C {lab_pin.sym} 1300 230 0 0 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1300 290 0 0 {name=l24 sig_type=std_logic lab=split}
 T {Ls4 1 nH: series peaking, parts the M2 and M3 drains from the buffer's input} 1320 310 0 0 0.2 0.2 {}
-C {coil.sym} 1560 0 0 0 {name=Lg2 l=0.1n}
+C {coil.sym} 1560 0 0 0 {name=Lg2 l=0.08n}
 C {lab_pin.sym} 1560 -30 0 0 {name=l25 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1560 30 0 0 {name=l26 sig_type=std_logic lab=g2_feed}
-T {Lg2 0.1 nH: resonates M2's input near 20 GHz, so the M2 path
+T {Lg2 0.08 nH: resonates M2's input near 20 GHz, so the M2 path
 rises at the top of the band where the M3 path falls} 1580 50 0 0 0.2 0.2 {}
 T {FEED BYPASS} 0 520 0 0 0.4 0.4 {}
 T {Closed while fast is high, so g2, g3 and gb follow their replicas instead of the 26 ns feeds.
