@@ -401,7 +401,7 @@ MR2 and MR3 share the dummies' outer diffusions, and M1 sits in the row above wi
 The power-down and fast-start devices are placed in rows of their own above row G, and the RF row and row G are left as they were.
 
 - Each new row is a list of devices in the table near the start of the layout script. Sources on vss or vdd comb onto a tap rail beside the row, and every other terminal rises in Metal3 into a wiring channel, where each net has a Metal4 track. The script picks the riser positions and packs the tracks, so a size change is one edit of the size table.
-- One channel (C) serves both NMOS rows and the lower PMOS row, and a second (CP) the boost row. Nets that leave a channel end on the existing vg1, vb23 and vbb drops, on the vbp column, on two columns east of it (boost and fastb), on the left side of the well ring (vdd) or on a port at the west edge (iref, on, fast, gb).
+- One channel (C) serves both NMOS rows and the lower PMOS row, and a second (CP) the boost row. Nets that leave a channel end on the existing vg1, vb23 and vbb drops, on the vbp column, on two columns east of it (boost and fastb), on the left side of the well ring (vdd) or on a port at the west edge (iref, on, fast, gb_boost).
 - Every device with gate vbp straps it in Metal1 out to the vbp column, so it must be the last in its row. A device placed to its right with the same finger width would have its gate shorted to vbp, and the script refuses such a row.
 - MNE is one finger of 30 um by 2 um in the schematic. It is drawn as ten fingers of 3 um, which lvs merges into the same device, to keep it in a row of normal height.
 - XCK lies over the right end of channel C. Its bottom plate takes fast_k through a Metal5 tab from the fast_k track, and its top plate reaches the vbp column in TopMetal1 above the channel, so the stack down to Metal3 crosses no track.
@@ -419,6 +419,182 @@ M1's input conductance is highest there, and the resonant Lg2 branch loads src m
 Lg2 of 0.1 nH with L1 of 0.55 nH took that crossing to -8.07 dB and fast_cold to -8.67 dB, for 0.07 dB more noise figure at slow_hot_high_res (4.92 dB), from ngspice runs of the extracted ac and noise decks with the cells edited.
 Lg2 of 0.12 nH with L1 at 0.6 nH gave -7.93 dB and 4.92 dB, and L1 alone at 0.5 or 0.7 nH made S11 worse.
 With the T match (L2 of 0.1 nH, L1 of 0.5 nH) it reads -7.79 dB, still the thinnest S11 margin anywhere at 0.79 dB, and every row is met at the crossings (``make crossings`` on commit 9ee4c93, doc/crossings.rst).
+
+Input match with the power-down
+-------------------------------
+
+With the power-down and fast-start devices, S11 at fast_cold_low_res read -6.66 dB with the core extracted and -7.84 dB on the schematic (``signoff sim`` ac at fast_cold_low_res, on commit 8e99045).
+The review's limit is -7.5 dB at every corner and crossing.
+We took the ac decks that ``signoff sim`` wrote for both views and ran them in ngspice with one device group or one net's wiring removed at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - removed
+     - S11 (dB)
+   * - schematic
+     - nothing
+     - -7.84
+   * - schematic
+     - MPS8, MRF3 and MNS8 in the core
+     - -8.08
+   * - schematic
+     - the three bypass pairs
+     - -8.11
+   * - schematic
+     - the g2 bypass pair only
+     - -8.09
+   * - schematic
+     - the g3 bypass pair only
+     - -7.79
+   * - schematic
+     - the gb bypass pair only
+     - -7.90
+   * - schematic
+     - core devices on gb and every bypass pair
+     - -8.35
+   * - extracted
+     - nothing
+     - -6.66
+   * - extracted
+     - wiring on gb (34.5 fF)
+     - -7.20
+   * - extracted
+     - drawn fingers of MRF3 and MPS8 on gb
+     - -6.96
+   * - extracted
+     - both of the above
+     - -7.51
+   * - extracted
+     - wiring on g2 (23.5 fF)
+     - -7.30
+   * - extracted
+     - wiring on sum (52.8 fF)
+     - -6.82
+   * - extracted
+     - wiring on src (11.0 fF)
+     - -6.74
+   * - extracted
+     - wiring on dcg (10.9 fF)
+     - -6.66
+   * - extracted
+     - wiring on g3 (15.7 fF)
+     - -6.45
+   * - extracted
+     - all wiring in the core
+     - -7.45
+
+Adding 34.5 fF on gb to the schematic's wire loads gave -7.33 dB.
+The gb wiring inside the core was the largest single step, because gb loads the summing node through Ls4 and Cc4, and src sees the summing node through M2's Miller capacitance and the Lg2 branch.
+The g2 wiring in the RF row is the other large share, and it is as old as the drawn core. The g3 wiring helps S11 slightly.
+The rest of the gap (0.39 dB with all wiring removed) comes from the RF devices simulated finger by finger.
+
+MRF3 with its switch MNS8 and MPS8 now sit in lna_passive beside the gb bypass switch, so gb no longer enters the core.
+The core exports MPF8's drain as gb_boost, and lna_passive drives MPS8 and MNS8 from two receivers of its own (MPRB1 to MNRB2), sized as the core's, so that the bypass drivers keep their edges.
+Cgb in the wire loads rose from 10 to 13 fF for a 30 um spur from the gb run to Rfb, its bypass switch and these devices.
+This took fast_cold_low_res to -7.18 dB with 10 fF and to -7.13 dB with 13 fF (``signoff sim`` ac, extracted), against -7.83 dB on the schematic.
+The core is 117.9 by 119.3 um (14063 um^2) with 1680 fF of wiring, and the RF nets keep 11.0, 10.9, 23.5, 15.7 and 52.8 fF on src, dcg, g2, g3 and sum (``signoff extract`` on commit 5ca273f).
+
+The remaining 0.4 dB was taken from the coils.
+These points were run at fast_cold_low_res (S11) and slow_hot_high_res (noise figure) on the extracted ac and noise decks with the cells edited, all with gb outside the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L1 (nH)
+     - Lsh (nH)
+     - L2 (nH)
+     - Lg2 (nH)
+     - S11 (dB)
+     - noise figure (dB)
+   * - 0.5
+     - 3.5
+     - 0.1
+     - 0.1
+     - -7.13
+     - 5.07
+   * - 0.5
+     - 3.5
+     - 0.1
+     - 0.05
+     - -7.87
+     - 5.19
+   * - 0.5
+     - 3.5
+     - 0.1
+     - 0.07
+     - -7.57
+     - 5.14
+   * - 0.55
+     - 3.0
+     - 0.1
+     - 0.07
+     - -7.74
+     - 5.21
+   * - 0.5
+     - 3.5
+     - 0.05
+     - 0.1
+     - -7.15
+     - 5.01
+   * - 0.5
+     - 3.5
+     - 0.05
+     - 0.08
+     - -7.44
+     - 5.06
+   * - 0.5
+     - 3.0
+     - 0.05
+     - 0.08
+     - -7.59
+     - 5.07
+   * - 0.5
+     - 2.5
+     - 0.05
+     - 0.09
+     - -7.65
+     - 5.05
+   * - 0.55
+     - 2.5
+     - 0.05
+     - 0.09
+     - -7.83
+     - 5.10
+   * - 0.45
+     - 2.5
+     - 0.05
+     - 0.09
+     - -7.35
+     - 5.01
+   * - 0.5
+     - 2.5
+     - 0.1
+     - 0.09
+     - -7.53
+     - 5.12
+   * - 0.5
+     - 2.0
+     - 0.05
+     - 0.09
+     - -7.97
+     - 5.55
+   * - 0.5
+     - 2.5
+     - 0.05
+     - 0.08
+     - -7.81
+     - 5.08
+
+A shorter Lg2 lifts the input resistance at 10.6 GHz but costs noise figure at the top of the band, and a shorter L2 wins back about 0.06 dB of it.
+A smaller Lsh helps S11 at the top of the band and raises the noise figure at 3.1 GHz. At 2.0 nH the noise figure peaks at 3.1 GHz (5.55 dB).
+Halving the g2 bypass pair (MPW2 and MNW2 at 12 and 3 um) gained 0.10 dB of S11 and took 0.01 dB off the noise figure. It is not built, because the wake-up sets those sizes.
+
+The match is built with L1 of 0.5 nH, Lsh of 2.5 nH, L2 of 0.05 nH and Lg2 of 0.08 nH.
+With the core extracted S11 is -7.81 dB at fast_cold_low_res and -8.37 dB at fast_cold, and at most -8.70 dB at the seven crossings (``signoff sim`` ac on commit d4c048a).
+The noise figure at slow_hot_high_res is 5.08 dB, almost flat across the band (5.04 dB at 3.1 GHz), and the ten mismatch samples read 5.05 to 5.14 dB (``signoff sim`` noise, extracted).
+At the locked corners the lowest gain rose by 0.19 to 0.29 dB and the lowest Rollett k fell by 0.10 to 0.16 (2.30 at fast_cold). The highest |delta| now reads 0.768 to 0.772 against 0.721 to 0.755 before, at 0.1 GHz, where the smaller Lsh shunts the input (``signoff sim`` sparam, extracted).
 
 Bias figures on the extracted core
 ----------------------------------

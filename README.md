@@ -121,7 +121,7 @@ The model's input 1 dB compression point at 6.5 GHz is -16.7 dBm at tt and -18.3
 The planted fault tests/faults/buffer_feed_from_vg1.patch feeds the buffer's gate from M1's replica, and the iip3 row catches it at the cold and high-resistance corners.
 
 `signoff run signoff/lna_core.toml` judges the core alone: drc, lvs and pex pass, and its noise-figure row reads the same figures as above with the core extracted. It ends in SIGNOFF PASS.
-With the power-down and fast-start devices the core is 117.9 by 120.0 um (14146 um^2) and carries 1743 fF of extracted wiring capacitance, against 112.9 by 84.5 um and 883 fF before them. On the RF nets it still adds 11 fF on src, 11 fF on dcg, 24 fF on g2, 16 fF on g3 and 53 fF on sum (`signoff extract` on commit 6ab0063, each net's total to every other net).
+With the power-down and fast-start devices the core is 117.9 by 119.3 um (14063 um^2) and carries 1680 fF of extracted wiring capacitance, against 112.9 by 84.5 um and 883 fF before them. On the RF nets it still adds 11 fF on src, 11 fF on dcg, 24 fF on g2, 16 fF on g3 and 53 fF on sum (`signoff extract` on commit 5ca273f, each net's total to every other net). gb's fast-start devices (MRF3, MNS8 and MPS8) sit in lna_passive, so gb does not enter the core.
 The drawn core costs 1.2 to 1.4 dB of gain and 0.26 to 0.49 dB of noise figure against the schematic. Part of it is the wiring, and part comes from the RF devices being simulated finger by finger, with more gate capacitance and their own junctions.
 
 With the core extracted the noise figure peaks at 10.6 GHz at every corner, and the worst mismatch sample (slow_hot_high_res) leaves 0.40 dB to the limit.
