@@ -387,6 +387,44 @@ These failures were met while it was designed at tt with the wake bench's timing
 
 With the first of these designs the wake bench read 80.5 ns to ready, 21.0 dB of gain from ready on, 0.49 dB of gain error and 0.028 uA in power-down at tt, with gb still 14 mV off at ready (``signoff sim signoff/lna.toml wake --corner tt --schematic``).
 
+Wake-up at the slow, cold corner
+--------------------------------
+
+The figures in this section come from a private copy of the wake deck that starts from the power-down's operating point, wakes once from it (the long power-down) and once after 80 ns off (the short one), and reads each bias node over 3 ns from ready against its value 200 ns later.
+It was run through ``signoff sim`` with ``--schematic`` and is not committed.
+Static figures come from an operating point of the whole LNA with on high and fast low or high.
+
+At slow_cold the bias does not reach its final value within START, for two reasons.
+
+- During fast every node heads for a value of its own that is off the settled one, because the boost devices do not track the main mirrors. The static offsets at slow_cold are +7.9 mV on vbp, -18 mV on vg1, -14 mV on vb23 and -12 mV on gb, and at tt +0.5, +1.8, +1.9 and +4.1 mV.
+- vbp comes down from vdd slowly at slow_cold (+73 mV at 11 ns after on rises, +32 mV at 21 ns), so vg1 only starts to charge Cg some 12 ns into START and is still 50 mV low when fast falls.
+
+After fast falls, g2 and g3 (still 49 and 119 mV low) raise the summing node's settled level, and the summing node's fall couples through Cc4 into gb.
+gb moved from -37 mV at the end of fast to -69 mV at ready, and the 5 kohm feed brings it back with about 23.5 ns.
+
+=======================================  ====================  ==================  =====  ====  ====  =====  ====
+design (schematic)                       corner                gain error (dB)     vbp    vg1   g2    g3     gb
+                                                               long, short         mV at ready, long power-down
+=======================================  ====================  ==================  =====  ====  ====  =====  ====
+as committed (N_FAST 5, N_SETTLE 4)      slow_cold             -2.75, -2.30        +0.3   -1.4  -14.3 -6.6   -59.0
+                                         tt                    +0.28, +0.28        -0.4   +1.0  +2.9  +1.6   +7.8
+A: N_FAST 7, N_SETTLE 2                  slow_cold             -0.88, -0.86        +1.6   -6.0  -8.4  -12.9  -15.7
+                                         tt                    +0.18, +0.18        -0.3   +0.4  +2.7  +0.9   +4.5
+B: A with a tracking vbp boost           slow_cold             -7.92, -7.46        -33.6  +59.7 -33.7 -85.6  -106.9
+                                         tt                    -0.63, -0.61        -28.8  +49.8 +15.7 -6.2   -22.8
+C: B, tracking boost mirrors, large MND  tt                    +0.39, +0.35        +3.9   -12.2 -0.4  -6.2   +17.5
+E: A with Rfb of 2.5 kohm                slow_cold             -0.73, -0.72        +1.6   -6.0  -8.4  -12.9  -12.6
+=======================================  ====================  ==================  =====  ====  ====  =====  ====
+
+ready was 80.50 ns at tt and 80.72 ns at slow_cold in every run.
+
+- A gives fast two more cycles and SETTLE two fewer. At slow_cold every node then reaches its fast-phase value before fast falls, and what is left at ready is mostly the static offset of the boost. It is the sequencer that is committed.
+- B makes vbp's boost track: MPB at L = 1 um (960 um by 1 um, four times MP2) with a sink that copies the MN4 and MN3 stack forty times (320 um by 0.25 um over 40 um by 2 um). The static vbp offset fell to 0.0 mV at all five corners, but the stack puts 160 um^2 of gate on iref. It pulled iref 114 mV low while fast was high, and cutting it at the end of fast kicked iref 240 to 330 mV high, so the attempt was dropped.
+- C adds boost mirrors that are copies of MP4, MP6 and MP8 (L = 1 um, same widths) with switches three times wider, and a dummy MND of 104 um by 0.5 um against the kick. The static offsets of vg1, vb23 and gb fell to 1.3 mV or less at every corner, but vbp then carries 4800 um^2 of gate, and the kick on iref was still 25 mV at ready.
+- E shortens Rfb to speed gb up. It took gb from -15.7 to -12.6 mV at slow_cold, and with Rfb at 1.5 kohm it cost 0.15 dB of gain, 0.03 dB of noise figure and 0.12 dB of S11 at fast_cold_low_res (-7.84 to -7.72 dB, ac bench), so the feed stays at 5 kohm.
+
+A vbp boost that tracks needs a sink whose gate area iref can carry, or a boost that is not switched on iref. The static offset that A leaves at slow_cold is the open part of the wake_settled row.
+
 Drawn core
 ----------
 

@@ -2,8 +2,8 @@
 
 module lna_seq_tb;
 
-    localparam int N_FAST = 5;
-    localparam int N_SETTLE = 4;
+    localparam int N_FAST = 7;
+    localparam int N_SETTLE = 2;
     localparam int LATENCY = 1 + N_FAST + N_SETTLE;
     localparam realtime PERIOD = 8.012;  // 124.8 MHz, rounded to the picosecond
     localparam realtime TOLERANCE = 0.001;

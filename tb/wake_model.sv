@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module wake_model #(
-    parameter realtime FAST_TIME = 36.0,    // vg1 charged through Cg, with the bypassed feeds
-    parameter realtime SETTLE_TIME = 28.0,  // decay of the bypass switch charge on g2 and gb
+    parameter realtime FAST_TIME = 52.0,    // bias at its fast-phase value at slow_cold
+    parameter realtime SETTLE_TIME = 12.0,  // decay of the release steps on g2, g3 and gb
     parameter realtime STEP = 0.1
 ) (
     input  logic on,

@@ -44,8 +44,8 @@ lna_rx (spice/lna_rx.spice) is the IP as the microcontroller sees it: the LNA wi
 | state | on | fast | ready | next |
 |---|---|---|---|---|
 | OFF | 0 | 0 | 0 | START one cycle after en is sampled high |
-| START | 1 | 1 | 0 | SETTLE after N_FAST = 5 cycles |
-| SETTLE | 1 | 0 | 0 | ON after N_SETTLE = 4 cycles |
+| START | 1 | 1 | 0 | SETTLE after N_FAST = 7 cycles |
+| SETTLE | 1 | 0 | 0 | ON after N_SETTLE = 2 cycles |
 | ON | 1 | 0 | 1 | stays while en is high |
 
 en sampled low takes every state to OFF one cycle later, and rst_n low takes it there at once.
