@@ -402,19 +402,20 @@ At slow_cold the bias does not reach its final value within START, for two reaso
 After fast falls, g2 and g3 (still 49 and 119 mV low) raise the summing node's settled level, and the summing node's fall couples through Cc4 into gb.
 gb moved from -37 mV at the end of fast to -69 mV at ready, and the 5 kohm feed brings it back with about 23.5 ns.
 
-=======================================  ====================  ==================  =====  ====  ====  =====  ====
-design (schematic)                       corner                gain error (dB)     vbp    vg1   g2    g3     gb
-                                                               long, short         mV at ready, long power-down
-=======================================  ====================  ==================  =====  ====  ====  =====  ====
-as committed (N_FAST 5, N_SETTLE 4)      slow_cold             -2.75, -2.30        +0.3   -1.4  -14.3 -6.6   -59.0
-                                         tt                    +0.28, +0.28        -0.4   +1.0  +2.9  +1.6   +7.8
-A: N_FAST 7, N_SETTLE 2                  slow_cold             -0.88, -0.86        +1.6   -6.0  -8.4  -12.9  -15.7
-                                         tt                    +0.18, +0.18        -0.3   +0.4  +2.7  +0.9   +4.5
-B: A with a tracking vbp boost           slow_cold             -7.92, -7.46        -33.6  +59.7 -33.7 -85.6  -106.9
-                                         tt                    -0.63, -0.61        -28.8  +49.8 +15.7 -6.2   -22.8
-C: B, tracking boost mirrors, large MND  tt                    +0.39, +0.35        +3.9   -12.2 -0.4  -6.2   +17.5
-E: A with Rfb of 2.5 kohm                slow_cold             -0.73, -0.72        +1.6   -6.0  -8.4  -12.9  -12.6
-=======================================  ====================  ==================  =====  ====  ====  =====  ====
+The table gives the gain error at 6.5 GHz from ready after the long and the short power-down, and each gate's error at ready after the long one in mV.
+
+===================================  =========  =========  ==========  =====  =====  =====  =====  ======
+design (schematic)                   corner     long (dB)  short (dB)  vbp    vg1    g2     g3     gb
+===================================  =========  =========  ==========  =====  =====  =====  =====  ======
+before (N_FAST 5, N_SETTLE 4)        slow_cold  -2.75      -2.30       +0.3   -1.4   -14.3  -6.6   -59.0
+                                     tt         +0.28      +0.28       -0.4   +1.0   +2.9   +1.6   +7.8
+A: N_FAST 7, N_SETTLE 2              slow_cold  -0.88      -0.86       +1.6   -6.0   -8.4   -12.9  -15.7
+                                     tt         +0.18      +0.18       -0.3   +0.4   +2.7   +0.9   +4.5
+B: A with a tracking vbp boost       slow_cold  -7.92      -7.46       -33.6  +59.7  -33.7  -85.6  -106.9
+                                     tt         -0.63      -0.61       -28.8  +49.8  +15.7  -6.2   -22.8
+C: B with tracking boost mirrors     tt         +0.39      +0.35       +3.9   -12.2  -0.4   -6.2   +17.5
+E: A with Rfb of 2.5 kohm            slow_cold  -0.73      -0.72       +1.6   -6.0   -8.4   -12.9  -12.6
+===================================  =========  =========  ==========  =====  =====  =====  =====  ======
 
 ready was 80.50 ns at tt and 80.72 ns at slow_cold in every run.
 
