@@ -424,6 +424,19 @@ ready was 80.50 ns at tt and 80.72 ns at slow_cold in every run.
 - C adds boost mirrors that are copies of MP4, MP6 and MP8 (L = 1 um, same widths) with switches three times wider, and a dummy MND of 104 um by 0.5 um against the kick. The static offsets of vg1, vb23 and gb fell to 1.3 mV or less at every corner, but vbp then carries 4800 um^2 of gate, and the kick on iref was still 25 mV at ready.
 - E shortens Rfb to speed gb up. It took gb from -15.7 to -12.6 mV at slow_cold, and with Rfb at 1.5 kohm it cost 0.15 dB of gain, 0.03 dB of noise figure and 0.12 dB of S11 at fast_cold_low_res (-7.84 to -7.72 dB, ac bench), so the feed stays at 5 kohm.
 
+With A in place, the committed wake bench read as follows (``signoff sim signoff/lna.toml wake --corner CORNER --schematic``, errors after the long power-down in mV, the short one within 0.25 mV of it).
+
+=================  ==========  ===============  ====  ====  ====  ====  =====  =====
+corner             ready (ns)  gain error (dB)  iref  vbp   vg1   g2    g3     gb
+=================  ==========  ===============  ====  ====  ====  ====  =====  =====
+tt                 80.49       0.180            +1.0  -0.3  +0.5  +2.7  +1.0   +4.6
+slow_cold          80.72       0.855            +0.4  +1.6  -6.0  -8.4  -12.9  -15.8
+fast_cold          80.37       0.205            +0.4  -1.0  +3.3  +4.6  +5.7   +1.5
+slow_hot_high_res  80.70       0.156            +1.7  +2.1  -6.1  -3.8  -8.1   -0.3
+=================  ==========  ===============  ====  ====  ====  ====  =====  =====
+
+Every wake row is met on the schematic, but the gain error at slow_cold and the gates at slow_cold, slow_hot_high_res and fast_cold miss the aim of 0.5 dB and 5 mV.
+
 A vbp boost that tracks needs a sink whose gate area iref can carry, or a boost that is not switched on iref. The static offset that A leaves at slow_cold is the open part of the wake_settled row.
 
 Drawn core
