@@ -433,9 +433,10 @@ tt                 80.49       0.180            +1.0  -0.3  +0.5  +2.7  +1.0   +
 slow_cold          80.72       0.855            +0.4  +1.6  -6.0  -8.4  -12.9  -15.8
 fast_cold          80.37       0.205            +0.4  -1.0  +3.3  +4.6  +5.7   +1.5
 slow_hot_high_res  80.70       0.156            +1.7  +2.1  -6.1  -3.8  -8.1   -0.3
+fast_cold_low_res  80.37       0.213            +0.3  +0.2  -0.6  +2.5  +0.4   +5.8
 =================  ==========  ===============  ====  ====  ====  ====  =====  =====
 
-Every wake row is met on the schematic, but the gain error at slow_cold and the gates at slow_cold, slow_hot_high_res and fast_cold miss the aim of 0.5 dB and 5 mV.
+Every wake row is met on the schematic, but the gain error at slow_cold and the gates at every corner but tt miss the aim of 0.5 dB and 5 mV.
 
 A vbp boost that tracks needs a sink whose gate area iref can carry, or a boost that is not switched on iref. The static offset that A leaves at slow_cold is the open part of the wake_settled row.
 
