@@ -48,8 +48,10 @@ build/model/lna.osdi: model/lna.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-typical: netlists model
-	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt || exit 1; done
+# one call, so the benches run side by side and the first run takes about as
+# long as the wake bench
+typical: netlists model layout
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt $(if $(JOBS),-j $(JOBS))
 
 check: deps netlists test signoff
 

@@ -7,20 +7,32 @@ LNA wake-up from power-down, sequencer and analog together
 * before the edge that launches en, and the sequencer samples en one cycle later.
 .param period=8.01282n
 .param wake_cycles=10
-.param launch_1=100
-.param drop=120
-.param launch_2=130
-.param t_end=1500n
+.param release=3
+.param launch_1=16
+.param drop=36
+.param launch_2=46
+.param ready_1={(launch_1+1+wake_cycles)*period}
+.param ready_2={(launch_2+1+wake_cycles)*period}
+.param tone_lead=20n
+.param settled_start={ready_2+360n}
+.param t_end={settled_start+10n}
 .param dvdd_offset=0
+.csparam period={period}
+.csparam release={release}
+.csparam launch_1={launch_1}
+.csparam settled_start={settled_start}
+.csparam t_end={t_end}
 
 * SUPPLIES
-Vdd vdd 0 pwl(0 0 100n {vdd})
-Vdvdd dvdd 0 pwl(0 0 100n {vdd + dvdd_offset})
-Vbench bench 0 pwl(0 0 100n {vdd})
+* The run starts from the operating point of a power-down that has lasted
+* forever, so the supplies are at their corner value from the start.
+Vdd vdd 0 {vdd}
+Vdvdd dvdd 0 {vdd + dvdd_offset}
+Vbench bench 0 {vdd}
 
 * REFERENCE ON ITS OWN SOURCE
-Vref vref 0 pwl(0 0 100n {vdd})
-Iref vref iref pwl(0 0 100n 10u)
+Vref vref 0 {vdd}
+Iref vref iref 10u
 Rref vref iref 1meg
 Cref iref 0 50f
 
@@ -29,8 +41,8 @@ Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 Rclk clk_source clk_drive 50
 xclkbuf clk clk_drive bench 0 sg13g2_buf_2
 
-* RESET, RELEASED AFTER THE RAMP
-Vrst rst_source 0 pwl(0 0 200n 0 200.1n {vdd})
+* RESET, RELEASED HALF A CYCLE BEFORE EDGE RELEASE
+Vrst rst_source 0 pwl(0 0 {(release-0.5)*period} 0 {(release-0.5)*period+100p} {vdd})
 Rrst rst_source rst_n 1k
 
 * EN FROM A KIT FLOP ON THE BUFFERED CLOCK
@@ -45,14 +57,12 @@ xenflop en en_b clk en_d bench_high bench 0 sg13g2_dfrbp_1
 Rhigh bench bench_high 1k
 
 * 6.5 GHZ TONE, -40 DBM AVAILABLE, 6.325 MV EMF
-* It runs from 20 ns before each expected ready and over the final 20 ns only,
-* because a tone over the whole run would cost 30 to 40 tone benches.
-.param ready_1={(launch_1+1+wake_cycles)*period}
-.param ready_2={(launch_2+1+wake_cycles)*period}
+* It runs from tone_lead before each expected ready and over the settled
+* window only, because a tone over the whole run would cost 30 to 40 tone benches.
 Vgate tone_gate 0 pwl(0 0
-+ {ready_1-20n} 0 {ready_1-19n} 1 {ready_1+15n} 1 {ready_1+16n} 0
-+ {ready_2-20n} 0 {ready_2-19n} 1 {ready_2+15n} 1 {ready_2+16n} 0
-+ {t_end-21n} 0 {t_end-20n} 1)
++ {ready_1-tone_lead} 0 {ready_1-tone_lead+1n} 1 {ready_1+15n} 1 {ready_1+16n} 0
++ {ready_2-tone_lead} 0 {ready_2-tone_lead+1n} 1 {ready_2+15n} 1 {ready_2+16n} 0
++ {settled_start-11n} 0 {settled_start-10n} 1)
 Bs emf 0 v=6.325m*sin(2*pi*6.5g*time)*v(tone_gate)
 Rs emf rfin 50
 
@@ -67,16 +77,39 @@ set num_threads=1
 save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fast) i(vdd) i(vdvdd)
 + v(xrx.xlna.xcore.vbp) v(xrx.xlna.vg1) v(xrx.xlna.vb23) v(xrx.xlna.vbb)
 + v(xrx.xlna.g2) v(xrx.xlna.g3) v(xrx.xlna.gb)
-tran 2p 1500n 0 100p
 
-let half = v(vdd)[length(v(vdd)) - 1]/2
+* A failed operating point must stop the run. The transient fallback would
+* start it from a state that no power-down reaches, with latches undecided.
+optran 1 1 1 0 1u 0
+tran 2p $&t_end 0 100p
+
+let half = v(vdd)[0]/2
+
+* START FROM RESET
+* Every sequencer output must sit at its rail at the operating point and at
+* the release, or no figure is printed.
+let release_time = (release - 0.5)*period
+meas tran on_start find v(xrx.on) at=0
+meas tran fast_start find v(xrx.fast) at=0
+meas tran ready_start find v(ready) at=0
+meas tran on_release find v(xrx.on) at=$&release_time
+meas tran fast_release find v(xrx.fast) at=$&release_time
+meas tran ready_release find v(ready) at=$&release_time
+let start_ok = (on_start lt 0.05) & (fast_start lt 0.05) & (ready_start lt 0.05) & (on_release lt 0.05) & (fast_release lt 0.05) & (ready_release lt 0.05)
 
 * POWER-DOWN CURRENT, NO TONE
-meas tran pd_supply avg i(vdd) from=600n to=780n
-meas tran seq_off_supply avg i(vdvdd) from=600n to=780n
-meas tran seq_on_supply avg i(vdvdd) from=1300n to=1450n
+* Whole cycles from two edges after the release to the edge before en is launched
+let off_from = (release + 2)*period
+let off_to = (launch_1 - 1)*period
+meas tran pd_supply avg i(vdd) from=$&off_from to=$&off_to
+meas tran seq_off_supply avg i(vdvdd) from=$&off_from to=$&off_to
 let pd_current_ua = -pd_supply*1e6
 let seq_off_current_ua = -seq_off_supply*1e6
+
+* SEQUENCER CURRENT IN ON, TEN CYCLES BEFORE THE SETTLED WINDOW
+let on_to = settled_start - 20n
+let on_from = on_to - 10*period
+meas tran seq_on_supply avg i(vdvdd) from=$&on_from to=$&on_to
 let seq_on_current_ua = -seq_on_supply*1e6
 
 * SAMPLING EDGES AND READY
@@ -91,12 +124,14 @@ let ready_2_ns = (ready_rise_2 - edge_2)*1e9
 let ready_ns = (ready_1_ns + ready_2_ns + abs(ready_1_ns - ready_2_ns))/2
 
 * SETTLED BIAS, BEFORE THE FINAL TONE
-meas tran iref_settled avg v(iref) from=1440n to=1478n
-meas tran vbp_settled avg v(xrx.xlna.xcore.vbp) from=1440n to=1478n
-meas tran vg1_settled avg v(xrx.xlna.vg1) from=1440n to=1478n
-meas tran g2_settled avg v(xrx.xlna.g2) from=1440n to=1478n
-meas tran g3_settled avg v(xrx.xlna.g3) from=1440n to=1478n
-meas tran gb_settled avg v(xrx.xlna.gb) from=1440n to=1478n
+let bias_to = settled_start - 12n
+let bias_from = bias_to - 38n
+meas tran iref_settled avg v(iref) from=$&bias_from to=$&bias_to
+meas tran vbp_settled avg v(xrx.xlna.xcore.vbp) from=$&bias_from to=$&bias_to
+meas tran vg1_settled avg v(xrx.xlna.vg1) from=$&bias_from to=$&bias_to
+meas tran g2_settled avg v(xrx.xlna.g2) from=$&bias_from to=$&bias_to
+meas tran g3_settled avg v(xrx.xlna.g3) from=$&bias_from to=$&bias_to
+meas tran gb_settled avg v(xrx.xlna.gb) from=$&bias_from to=$&bias_to
 
 * BIAS AT EACH READY, OVER 20 TONE PERIODS
 let end_1 = ready_rise_1 + 20/6.5g
@@ -137,30 +172,35 @@ meas tran gate_before_2 find v(tone_gate) at=$&before_2
 meas tran gate_after_2 find v(tone_gate) at=$&after_2
 let window_ok = (gate_before_1 gt 0.99) & (gate_after_1 gt 0.99) & (gate_before_2 gt 0.99) & (gate_after_2 gt 0.99)
 
-echo "ready_1_ns = $&ready_1_ns"
-echo "ready_2_ns = $&ready_2_ns"
-echo "ready_ns = $&ready_ns"
-echo "pd_current_ua = $&pd_current_ua"
-echo "seq_off_current_ua = $&seq_off_current_ua"
-echo "seq_on_current_ua = $&seq_on_current_ua"
-echo "iref_error_long_mv = $&iref_error_long_mv"
-echo "iref_error_short_mv = $&iref_error_short_mv"
-echo "vbp_error_long_mv = $&vbp_error_long_mv"
-echo "vbp_error_short_mv = $&vbp_error_short_mv"
-echo "vg1_error_long_mv = $&vg1_error_long_mv"
-echo "vg1_error_short_mv = $&vg1_error_short_mv"
-echo "g2_error_long_mv = $&g2_error_long_mv"
-echo "g2_error_short_mv = $&g2_error_short_mv"
-echo "g3_error_long_mv = $&g3_error_long_mv"
-echo "g3_error_short_mv = $&g3_error_short_mv"
-echo "gb_error_long_mv = $&gb_error_long_mv"
-echo "gb_error_short_mv = $&gb_error_short_mv"
+if start_ok
+  echo "ready_1_ns = $&ready_1_ns"
+  echo "ready_2_ns = $&ready_2_ns"
+  echo "ready_ns = $&ready_ns"
+  echo "pd_current_ua = $&pd_current_ua"
+  echo "seq_off_current_ua = $&seq_off_current_ua"
+  echo "seq_on_current_ua = $&seq_on_current_ua"
+  echo "iref_error_long_mv = $&iref_error_long_mv"
+  echo "iref_error_short_mv = $&iref_error_short_mv"
+  echo "vbp_error_long_mv = $&vbp_error_long_mv"
+  echo "vbp_error_short_mv = $&vbp_error_short_mv"
+  echo "vg1_error_long_mv = $&vg1_error_long_mv"
+  echo "vg1_error_short_mv = $&vg1_error_short_mv"
+  echo "g2_error_long_mv = $&g2_error_long_mv"
+  echo "g2_error_short_mv = $&g2_error_short_mv"
+  echo "g3_error_long_mv = $&g3_error_long_mv"
+  echo "g3_error_short_mv = $&g3_error_short_mv"
+  echo "gb_error_long_mv = $&gb_error_long_mv"
+  echo "gb_error_short_mv = $&gb_error_short_mv"
+else
+  echo "* the sequencer did not start from reset, so no figure is printed"
+end
 
 * TONE GAIN OVER 65 WHOLE PERIODS
 * linearize starts a new plot, so the ready times travel as variables
 set ready_1 = "$&ready_rise_1"
 set ready_2 = "$&ready_rise_2"
-if window_ok
+set settled = "$&settled_start"
+if window_ok & start_ok
   set window_ok = 1
 else
   set window_ok = 0
@@ -174,7 +214,7 @@ let step = time[1] - time[0]
 let count = floor(10n/step + 0.5) - 1
 let start_1 = floor($ready_1/step + 0.5)
 let start_2 = floor($ready_2/step + 0.5)
-let start_end = floor(1490n/step + 0.5)
+let start_end = floor($settled/step + 0.5)
 let window = v(out)[start_1, start_1 + count]
 let phase = 2*pi*6.5g*time[start_1, start_1 + count]
 let gain_long_db = db(2*sqrt(mean(window*cos(phase))^2 + mean(window*sin(phase))^2)/(6.325m/2))
