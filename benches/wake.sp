@@ -13,7 +13,7 @@ LNA wake-up from power-down, sequencer and analog together
 .param launch_2=46
 .param ready_1={(launch_1+1+wake_cycles)*period}
 .param ready_2={(launch_2+1+wake_cycles)*period}
-.param tone_lead=20n
+.param tone_lead=5n
 .param settled_start={ready_2+360n}
 .param t_end={settled_start+10n}
 .param dvdd_offset=0
@@ -57,12 +57,13 @@ xenflop en en_b clk en_d bench_high bench 0 sg13g2_dfrbp_1
 Rhigh bench bench_high 1k
 
 * 6.5 GHZ TONE, -40 DBM AVAILABLE, 6.325 MV EMF
-* It runs from tone_lead before each expected ready and over the settled
-* window only, because a tone over the whole run would cost 30 to 40 tone benches.
+* It runs from tone_lead before each expected ready to 12 ns after it, and
+* over the settled window, because every nanosecond of tone costs as much CPU
+* as 15 ns without it.
 Vgate tone_gate 0 pwl(0 0
-+ {ready_1-tone_lead} 0 {ready_1-tone_lead+1n} 1 {ready_1+15n} 1 {ready_1+16n} 0
-+ {ready_2-tone_lead} 0 {ready_2-tone_lead+1n} 1 {ready_2+15n} 1 {ready_2+16n} 0
-+ {settled_start-11n} 0 {settled_start-10n} 1)
++ {ready_1-tone_lead} 0 {ready_1-tone_lead+1n} 1 {ready_1+12n} 1 {ready_1+13n} 0
++ {ready_2-tone_lead} 0 {ready_2-tone_lead+1n} 1 {ready_2+12n} 1 {ready_2+13n} 0
++ {settled_start-tone_lead} 0 {settled_start-tone_lead+1n} 1)
 Bs emf 0 v=6.325m*sin(2*pi*6.5g*time)*v(tone_gate)
 Rs emf rfin 50
 
@@ -78,10 +79,12 @@ save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fa
 + v(xrx.xlna.xcore.vbp) v(xrx.xlna.vg1) v(xrx.xlna.vb23) v(xrx.xlna.vbb)
 + v(xrx.xlna.g2) v(xrx.xlna.g3) v(xrx.xlna.gb)
 
-* A failed operating point must stop the run. The transient fallback would
-* start it from a state that no power-down reaches, with latches undecided.
-optran 1 1 1 0 1u 0
-tran 2p $&t_end 0 100p
+* Where Newton, gmin and source stepping all fail (slow_cold), the operating
+* point comes from a transient that ramps every source to its value at time
+* zero over 2 us and holds it for 8 us, so the sequencer stays in reset. A
+* start from zero without the ramp stopped with 'timestep too small'.
+optran 1 1 1 10n 10u 2u
+tran 2p $&t_end 0 1n
 
 let half = v(vdd)[0]/2
 
@@ -97,10 +100,24 @@ meas tran fast_release find v(xrx.fast) at=$&release_time
 meas tran ready_release find v(ready) at=$&release_time
 let start_ok = (on_start lt 0.05) & (fast_start lt 0.05) & (ready_start lt 0.05) & (on_release lt 0.05) & (fast_release lt 0.05) & (ready_release lt 0.05)
 
+* SETTLED POWER-DOWN
+* The bias nodes must hold within 1 mV from time zero to the launch of en.
+let off_to = (launch_1 - 1)*period
+let drift = 0
+foreach node iref xrx.xlna.xcore.vbp xrx.xlna.vg1 xrx.xlna.vb23 xrx.xlna.vbb xrx.xlna.g2 xrx.xlna.g3 xrx.xlna.gb
+  let node_start = 1e3
+  let node_end = -1e3
+  meas tran node_start find v($node) at=0
+  meas tran node_end find v($node) at=$&off_to
+  let drift = (drift + abs(node_end - node_start) + abs(drift - abs(node_end - node_start)))/2
+end
+let drift_mv = 1e3*drift
+echo "pd_drift_mv = $&drift_mv"
+let start_ok = start_ok & (drift lt 1m)
+
 * POWER-DOWN CURRENT, NO TONE
 * Whole cycles from two edges after the release to the edge before en is launched
 let off_from = (release + 2)*period
-let off_to = (launch_1 - 1)*period
 meas tran pd_supply avg i(vdd) from=$&off_from to=$&off_to
 meas tran seq_off_supply avg i(vdvdd) from=$&off_from to=$&off_to
 let pd_current_ua = -pd_supply*1e6
@@ -124,7 +141,7 @@ let ready_2_ns = (ready_rise_2 - edge_2)*1e9
 let ready_ns = (ready_1_ns + ready_2_ns + abs(ready_1_ns - ready_2_ns))/2
 
 * SETTLED BIAS, BEFORE THE FINAL TONE
-let bias_to = settled_start - 12n
+let bias_to = settled_start - 6n
 let bias_from = bias_to - 38n
 meas tran iref_settled avg v(iref) from=$&bias_from to=$&bias_to
 meas tran vbp_settled avg v(xrx.xlna.xcore.vbp) from=$&bias_from to=$&bias_to
@@ -161,10 +178,11 @@ let g3_error_short_mv = 1e3*(g3_2 - g3_settled)
 let gb_error_long_mv = 1e3*(gb_1 - gb_settled)
 let gb_error_short_mv = 1e3*(gb_2 - gb_settled)
 
-* The tone must run from 10 ns before each ready to 10 ns after it, or no gain is printed.
-let before_1 = ready_rise_1 - 10n
+* The tone must be at full amplitude from 3 ns before each ready to 10 ns
+* after it, or no gain is printed.
+let before_1 = ready_rise_1 - 3n
 let after_1 = ready_rise_1 + 10n
-let before_2 = ready_rise_2 - 10n
+let before_2 = ready_rise_2 - 3n
 let after_2 = ready_rise_2 + 10n
 meas tran gate_before_1 find v(tone_gate) at=$&before_1
 meas tran gate_after_1 find v(tone_gate) at=$&after_1
