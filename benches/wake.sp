@@ -84,8 +84,12 @@ save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fa
 * zero over 2 us and holds it for 8 us, so the sequencer stays in reset. A
 * start from zero without the ramp stopped with 'timestep too small'.
 optran 1 1 1 10n 10u 2u
+let run_ok = 0
+let start_ok = 0
 tran 2p $&t_end 0 1n
 
+* A run that stopped early prints nothing, because a measure past its end reads zero.
+let run_ok = time[length(time) - 1] ge 0.9999*t_end
 let half = v(vdd)[0]/2
 
 * START FROM RESET
@@ -112,7 +116,6 @@ foreach node iref xrx.xlna.xcore.vbp xrx.xlna.vg1 xrx.xlna.vb23 xrx.xlna.vbb xrx
   let drift = (drift + abs(node_end - node_start) + abs(drift - abs(node_end - node_start)))/2
 end
 let drift_mv = 1e3*drift
-echo "pd_drift_mv = $&drift_mv"
 let start_ok = start_ok & (drift lt 1m)
 
 * POWER-DOWN CURRENT, NO TONE
@@ -190,12 +193,13 @@ meas tran gate_before_2 find v(tone_gate) at=$&before_2
 meas tran gate_after_2 find v(tone_gate) at=$&after_2
 let window_ok = (gate_before_1 gt 0.99) & (gate_after_1 gt 0.99) & (gate_before_2 gt 0.99) & (gate_after_2 gt 0.99)
 
-if start_ok
+if start_ok & run_ok
   echo "ready_1_ns = $&ready_1_ns"
   echo "ready_2_ns = $&ready_2_ns"
   echo "ready_ns = $&ready_ns"
   echo "pd_current_ua = $&pd_current_ua"
   echo "seq_off_current_ua = $&seq_off_current_ua"
+  echo "pd_drift_mv = $&drift_mv"
   echo "seq_on_current_ua = $&seq_on_current_ua"
   echo "iref_error_long_mv = $&iref_error_long_mv"
   echo "iref_error_short_mv = $&iref_error_short_mv"
@@ -210,7 +214,7 @@ if start_ok
   echo "gb_error_long_mv = $&gb_error_long_mv"
   echo "gb_error_short_mv = $&gb_error_short_mv"
 else
-  echo "* the sequencer did not start from reset, so no figure is printed"
+  echo "* the run stopped early or the sequencer did not start from reset, so no figure is printed"
 end
 
 * TONE GAIN OVER 65 WHOLE PERIODS
@@ -218,7 +222,7 @@ end
 set ready_1 = "$&ready_rise_1"
 set ready_2 = "$&ready_rise_2"
 set settled = "$&settled_start"
-if window_ok & start_ok
+if window_ok & start_ok & run_ok
   set window_ok = 1
 else
   set window_ok = 0

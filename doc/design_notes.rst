@@ -453,6 +453,35 @@ The planted fault that moves a model figure was chosen from three slips, each ru
 R_L drawn at half its width moved the IIP3 by 1 dB at slow_hot, and the buffer's gate fed from vb23 by 0.5 dB at the cold corners, so neither would be caught.
 The buffer's gate fed from vg1 runs Mb at twice its current density and takes the IIP3 to -12.7 to -14.6 dBm at the cold and high-resistance corners, so that slip is the planted fault.
 
+Wake bench run time
+-------------------
+
+With the core extracted the wake bench took 32 to 53 minutes of CPU at four corners and over 60 at slow_cold, so CI stopped at the bench's limit.
+On the schematic core at tt it took 817 s of CPU for 56,845 time points (``signoff sim`` wake, tt, ``--schematic``, with ``stop`` and ``rusage`` at each phase).
+The supply ramp and the long power-down took 246 s, and the three tone windows took 365 s for 93 ns of the 1500 ns.
+A nanosecond of tone costs about 4 s there, against about 0.3 s without it, because gear at reltol 1e-4 takes about 47 steps per tone period.
+
+Each lever below was run on the one before it, on the schematic core at tt:
+
+=================================================  =======  ========  ============  =============  ===============  =============  ===========
+run                                                CPU (s)  ready_ns  gain_long_db  gain_short_db  gain_settled_db  gain_error_db  pd_current
+=================================================  =======  ========  ============  =============  ===============  =============  ===========
+supply ramp, 1500 ns (before)                      817      80.491    21.709        21.711         21.431           0.280          0.0293
+operating point of the power-down                  632      80.491    21.706        21.711         21.431           0.280          0.0246
+then gear at the default reltol                    240      80.499    20.429        20.433         20.155           0.277          0.0246
+then trap at the default reltol                    238      80.492    21.067        21.072         20.803           0.269          0.0246
+gear at 1e-4, tone from 5 ns before ready          543      80.491    21.705        21.710         21.431           0.279          0.0246
+=================================================  =======  ========  ============  =============  ===============  =============  ===========
+
+- The start from the power-down's operating point lowered pd_current from 0.0293 to 0.0246 uA. The old window (600 to 780 ns) still held the tail of the supply ramp: the vdd current averaged 51.2, 32.7, 30.6, 29.6 and 28.9 nA over successive windows from 300 to 780 ns, on its way to the operating point's 24.5 nA. Kept.
+- Gear at the default reltol takes about 16 steps per tone period and damps the tone, so every gain read 1.28 dB lower, against 21.61 dB from the ac bench at 6.5 GHz. Trap took 10 steps per period and read 0.64 dB lower. The gain error moved by 0.002 and 0.011 dB only, but the gain row would have been judged on a damped figure. Neither was kept.
+- The tone from 5 ns before each ready, and to 12 ns after it, moved no figure by more than 0.001 dB. The window check now asks for the full tone from 3 ns before ready to 10 ns after it. Kept.
+- A step limit of 1 ns outside the tone moved no figure by more than 0.001 dB on the schematic. With the core extracted the first full run at tt stopped with 'timestep too small' at 121 ns, in power-down, so this lever is not settled.
+- A settled window 150 ns after the second ready, against 360 ns, read 0.007 dB more gain, and gb was still moving by 0.5 mV between the two. That makes the gain error smaller, so the window stays at 360 ns.
+
+At slow_cold the power-down's operating point does not converge by Newton, gmin or source stepping, on the schematic core. ngspice then takes a transient operating point, which from zero stopped with 'timestep too small'. With the sources ramped over 2 us and held for 8 us it converged in 33 s of CPU, with on, fast and ready low.
+The bench prints nothing when the sequencer's outputs are not at their rail at the start, when a bias node moves by more than 1 mV before en is launched, or when the run stops before its end.
+
 Bench and tool faults
 ---------------------
 
