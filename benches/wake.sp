@@ -8,20 +8,22 @@ LNA wake-up from power-down, sequencer and analog together
 .param period=8.01282n
 .param wake_cycles=10
 .param release=3
-.param launch_1=16
-.param drop=36
-.param launch_2=46
+.param launch_1=8
+.param drop=22
+.param launch_2=32
 .param ready_1={(launch_1+1+wake_cycles)*period}
 .param ready_2={(launch_2+1+wake_cycles)*period}
-.param tone_lead=5n
-.param settled_start={ready_2+360n}
-.param t_end={settled_start+10n}
+.param tone_lead=3.5n
+.param read_time=4n
+.param settled_start={ready_2+200n}
+.param t_end={settled_start+read_time+0.5n}
 .param dvdd_offset=0
 .csparam period={period}
 .csparam release={release}
 .csparam launch_1={launch_1}
 .csparam settled_start={settled_start}
 .csparam t_end={t_end}
+.csparam read_time={read_time}
 
 * SUPPLIES
 * The run starts from the operating point of a power-down that has lasted
@@ -48,21 +50,22 @@ Rrst rst_source rst_n 1k
 * EN FROM A KIT FLOP ON THE BUFFERED CLOCK
 * D rises half a cycle before launch edge 1, falls before edge drop and rises
 * again before edge launch_2, so the short power-down lasts launch_2 - drop cycles.
+* The flop is reset with the sequencer, so that no latch of its own is left
+* undecided at the operating point.
 Vd d_source 0 pwl(0 0
 + {(launch_1-0.5)*period} 0 {(launch_1-0.5)*period+100p} {vdd}
 + {(drop-0.5)*period} {vdd} {(drop-0.5)*period+100p} 0
 + {(launch_2-0.5)*period} 0 {(launch_2-0.5)*period+100p} {vdd})
 Rd d_source en_d 1k
-xenflop en en_b clk en_d bench_high bench 0 sg13g2_dfrbp_1
-Rhigh bench bench_high 1k
+xenflop en en_b clk en_d rst_n bench 0 sg13g2_dfrbp_1
 
 * 6.5 GHZ TONE, -40 DBM AVAILABLE, 6.325 MV EMF
-* It runs from tone_lead before each expected ready to 12 ns after it, and
+* It runs from tone_lead before each expected ready to read_time after it, and
 * over the settled window, because every nanosecond of tone costs as much CPU
 * as 15 ns without it.
 Vgate tone_gate 0 pwl(0 0
-+ {ready_1-tone_lead} 0 {ready_1-tone_lead+1n} 1 {ready_1+12n} 1 {ready_1+13n} 0
-+ {ready_2-tone_lead} 0 {ready_2-tone_lead+1n} 1 {ready_2+12n} 1 {ready_2+13n} 0
++ {ready_1-tone_lead} 0 {ready_1-tone_lead+1n} 1 {ready_1+read_time+1.5n} 1 {ready_1+read_time+2.5n} 0
++ {ready_2-tone_lead} 0 {ready_2-tone_lead+1n} 1 {ready_2+read_time+1.5n} 1 {ready_2+read_time+2.5n} 0
 + {settled_start-tone_lead} 0 {settled_start-tone_lead+1n} 1)
 Bs emf 0 v=6.325m*sin(2*pi*6.5g*time)*v(tone_gate)
 Rs emf rfin 50
@@ -181,12 +184,12 @@ let g3_error_short_mv = 1e3*(g3_2 - g3_settled)
 let gb_error_long_mv = 1e3*(gb_1 - gb_settled)
 let gb_error_short_mv = 1e3*(gb_2 - gb_settled)
 
-* The tone must be at full amplitude from 3 ns before each ready to 10 ns
+* The tone must be at full amplitude from 3 ns before each ready to read_time
 * after it, or no gain is printed.
 let before_1 = ready_rise_1 - 3n
-let after_1 = ready_rise_1 + 10n
+let after_1 = ready_rise_1 + read_time
 let before_2 = ready_rise_2 - 3n
-let after_2 = ready_rise_2 + 10n
+let after_2 = ready_rise_2 + read_time
 meas tran gate_before_1 find v(tone_gate) at=$&before_1
 meas tran gate_after_1 find v(tone_gate) at=$&after_1
 meas tran gate_before_2 find v(tone_gate) at=$&before_2
@@ -217,7 +220,7 @@ else
   echo "* the run stopped early or the sequencer did not start from reset, so no figure is printed"
 end
 
-* TONE GAIN OVER 65 WHOLE PERIODS
+* TONE GAIN OVER 26 WHOLE PERIODS AFTER READY
 * linearize starts a new plot, so the ready times travel as variables
 set ready_1 = "$&ready_rise_1"
 set ready_2 = "$&ready_rise_2"
@@ -233,7 +236,7 @@ wrdata wake.dat v(en) v(xrx.on) v(xrx.fast) v(ready) v(out)
 
 linearize v(out)
 let step = time[1] - time[0]
-let count = floor(10n/step + 0.5) - 1
+let count = floor(read_time/step + 0.5) - 1
 let start_1 = floor($ready_1/step + 0.5)
 let start_2 = floor($ready_2/step + 0.5)
 let start_end = floor($settled/step + 0.5)
