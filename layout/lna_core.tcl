@@ -10,7 +10,7 @@ set size {
     MNB {nmos 24 0.5 12}
     MNBS {nmos 4 0.13 2}
     MND {nmos 8 0.5 4}
-    MNE {nmos 30 2 1 10}    ;# one finger of 30 um drawn as ten, which lvs merges
+    MNE {nmos 30 2 1 4}     ;# one finger of 30 um drawn as four, which lvs merges
     MNU1 {nmos 1 0.13 1}
     MNU2 {nmos 1 0.13 1}
     MNU3 {nmos 1 0.13 1}
@@ -22,17 +22,17 @@ set size {
     MNR6 {nmos 4 0.13 2}
     MNS4 {nmos 30 0.13 10}
     MNS6 {nmos 30 0.13 10}
-    MP2 {pmos 240 1 24}
-    MP4 {pmos 520 1 52}
-    MP6 {pmos 640 1 64}
-    MP8 {pmos 640 1 64}
-    MPB {pmos 640 0.5 64}
+    MP2 {pmos 240 1 12}
+    MP4 {pmos 520 1 26}
+    MP6 {pmos 640 1 32}
+    MP8 {pmos 640 1 32}
+    MPB {pmos 640 0.5 32}
     MPBS {pmos 10 0.13 2}
-    MPF4 {pmos 320 0.5 32}
+    MPF4 {pmos 320 0.5 16}
     MPS4 {pmos 20 0.13 4}
-    MPF6 {pmos 390 0.5 39}
+    MPF6 {pmos 390 0.5 20}
     MPS6 {pmos 20 0.13 4}
-    MPF8 {pmos 390 0.5 39}
+    MPF8 {pmos 390 0.5 20}
     MPU {pmos 2 0.13 1}
     MPR1 {pmos 1 0.13 1}
     MPR2 {pmos 1 0.13 1}
@@ -801,7 +801,12 @@ draw_channel C
 set reach_pb [row_reach PB]
 set yc [expr {$rail_pmos + 0.2 + $rail_gap + $reach_pb}]
 draw_row PB $yc $pmos_rail
-set channel_bottom(CP) [expr {$yc + $reach_pb + 0.4}]
+# Rows of 20 um fingers leave their far edges more than 20 um from the well
+# ring and the vdd strip, so channel CP and the gap between P2 and P3 carry
+# well taps of their own (LU.a).
+set cp_tap [expr {$yc + $reach_pb + 0.5}]
+tap ntap -1.5 [expr {$cp_tap - 0.2}] $right [expr {$cp_tap + 0.2}]
+set channel_bottom(CP) [expr {$cp_tap + 0.5}]
 draw_channel CP
 set y [expr {$channel_bottom(CP) + $tracks(CP) * $pitch_m4 + 0.4}]
 
@@ -849,13 +854,16 @@ proc pmos_row {keys yc} {
 }
 set vdd_width 1.2
 array set gate_side {MP4 top MP2 top MP6 bottom MP8 top}
-set yc [expr {$y + $bus + $bus_gap + 5.0}]
+set half_finger [expr {double([lindex [drawn MP6] 1]) / [lindex [drawn MP6] 3] / 2.0}]
+set yc [expr {$y + $bus + $bus_gap + $half_finger}]
 pmos_row {MP4 MP2} $yc
 set shared_vdd [bus_span MP4 top $vdd_width]
-set yc [expr {[lindex $shared_vdd 1] + $bus_gap + 5.0}]
+set yc [expr {[lindex $shared_vdd 1] + $bus_gap + $half_finger}]
 pmos_row MP6 $yc
 set vb23_span [bus_span MP6 top $bus]
-set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + 5.0}]
+set p2_tap [expr {[lindex $vb23_span 1] + $row_gap / 2.0}]
+tap ntap -1.5 [expr {$p2_tap - 0.2}] $right [expr {$p2_tap + 0.2}]
+set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + $half_finger}]
 pmos_row MP8 $yc
 set vbb_top_span [bus_span MP8 bottom $bus]
 set top_vdd [list [lindex [bus_span MP8 top $bus] 0] [expr {[lindex [bus_span MP8 top $bus] 0] + 1.4}]]
@@ -867,7 +875,7 @@ comb MP4 0 top $shared_vdd "" $p1_right
 comb MP2 0 top $shared_vdd
 comb MP6 0 bottom $shared_vdd
 comb MP6 1 top $vb23_span
-comb MP8 1 bottom $vbb_top_span
+comb MP8 1 bottom $vbb_top_span "" [expr {max([right_end MP8], $mr3_via) + 0.2}]
 comb MP8 0 top $top_vdd
 
 # vbp column on the right: every vbp gate, the MP2 diode and the channels
