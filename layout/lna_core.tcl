@@ -743,11 +743,16 @@ plan_row PB CP vdd bottom top {
 # right of the PMOS rows, and vdd lands on the left side of the well ring.
 set mp6_pitch [expr {[lindex [dict get $size MP6] 2] + 0.38}]
 set vb23_x [snap [expr {[lindex [dict get $size MP6] 3] * $mp6_pitch * 0.45}]]
-set p1_right 0.0
-foreach key {MP4 MP2} {
-    set p1_right [expr {$p1_right + [lindex [dict get $size $key] 3] * ([lindex [dict get $size $key] 2] + 0.38)}]
+proc row_width {keys} {
+    set width 0.0
+    foreach key $keys {
+        lassign [drawn $key] kind total length nf
+        set width [expr {$width + $nf * ($length + 0.38)}]
+    }
+    return $width
 }
-set widest $p1_right
+set p1_right [row_width {MP4 MP2}]
+set widest [expr {max($p1_right, [row_width {MP6 MP8}])}]
 foreach name [array names plan] {
     set widest [expr {max($widest, [lindex $plan($name) 2])}]
 }
@@ -841,7 +846,7 @@ via 3 $vbp_x $top_y
 rect m4 [expr {$vbp_x - 0.2}] [expr {$top_y - 0.2}] [expr {$vbp_x + 0.2}] [expr {$top_y + 0.2}]
 lappend spine_y(vbp) $top_y
 
-# ROWS P1 TO P3: PMOS MIRRORS
+# ROWS P1 AND P2: PMOS MIRRORS
 # Every PMOS has vdd sources, gate vbp and an even finger count, so devices
 # in a row abut on a shared vdd stripe. P1 and P2 share one vdd bus, which
 # has a well tap strip under it.
@@ -853,20 +858,16 @@ proc pmos_row {keys yc} {
     }
 }
 set vdd_width 1.2
-array set gate_side {MP4 top MP2 top MP6 bottom MP8 top}
+array set gate_side {MP4 top MP2 top MP6 bottom MP8 bottom}
 set half_finger [expr {double([lindex [drawn MP6] 1]) / [lindex [drawn MP6] 3] / 2.0}]
 set yc [expr {$y + $bus + $bus_gap + $half_finger}]
 pmos_row {MP4 MP2} $yc
 set shared_vdd [bus_span MP4 top $vdd_width]
 set yc [expr {[lindex $shared_vdd 1] + $bus_gap + $half_finger}]
-pmos_row MP6 $yc
+pmos_row {MP6 MP8} $yc
 set vb23_span [bus_span MP6 top $bus]
-set p2_tap [expr {[lindex $vb23_span 1] + $row_gap / 2.0}]
-tap ntap -1.5 [expr {$p2_tap - 0.2}] $right [expr {$p2_tap + 0.2}]
-set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + $half_finger}]
-pmos_row MP8 $yc
-set vbb_top_span [bus_span MP8 bottom $bus]
-set top_vdd [list [lindex [bus_span MP8 top $bus] 0] [expr {[lindex [bus_span MP8 top $bus] 0] + 1.4}]]
+set vbb_top_span [bus_span MP8 top $bus]
+set top_vdd [list [expr {[lindex $vb23_span 1] + $row_gap}] [expr {[lindex $vb23_span 1] + $row_gap + 1.4}]]
 
 foreach key {MP4 MP2} {
     comb $key 1 bottom [bus_span $key bottom $bus]
@@ -875,17 +876,15 @@ comb MP4 0 top $shared_vdd "" $p1_right
 comb MP2 0 top $shared_vdd
 comb MP6 0 bottom $shared_vdd
 comb MP6 1 top $vb23_span
-comb MP8 1 bottom $vbb_top_span "" [expr {max([right_end MP8], $mr3_via) + 0.2}]
-comb MP8 0 top $top_vdd
+comb MP8 0 bottom $shared_vdd
+comb MP8 1 top $vbb_top_span
 
 # vbp column on the right: every vbp gate, the MP2 diode and the channels
 gate_strap MP4 top "" $vbp_x
 gate_strap MP6 bottom "" $vbp_x
-gate_strap MP8 top "" $vbp_x
 set vbp_low [tcl::mathfunc::min {*}$spine_y(vbp)]
-set vbp_high [strap_via MP8 top $vbp_x 3]
+set vbp_high [strap_via MP6 bottom $vbp_x 3]
 strap_via MP4 top $vbp_x 3
-strap_via MP6 bottom $vbp_x 3
 set mp2_drain [mid [bus_span MP2 bottom $bus]]
 hwire m2 $mp2_drain [stripe MP2 1] [expr {$vbp_x + 0.19}] $bus
 via 2 $vbp_x $mp2_drain
