@@ -22,17 +22,17 @@ set size {
     MNR6 {nmos 4 0.13 2}
     MNS4 {nmos 30 0.13 10}
     MNS6 {nmos 30 0.13 10}
-    MP2 {pmos 240 1 12}
-    MP4 {pmos 520 1 26}
-    MP6 {pmos 640 1 32}
-    MP8 {pmos 640 1 32}
-    MPB {pmos 640 0.5 32}
+    MP2 {pmos 240 1 20}
+    MP4 {pmos 520 1 40}
+    MP6 {pmos 640 1 50}
+    MP8 {pmos 640 1 50}
+    MPB {pmos 640 0.5 50}
     MPBS {pmos 10 0.13 2}
-    MPF4 {pmos 320 0.5 16}
+    MPF4 {pmos 320 0.5 25}
     MPS4 {pmos 20 0.13 4}
-    MPF6 {pmos 390 0.5 20}
+    MPF6 {pmos 390 0.5 30}
     MPS6 {pmos 20 0.13 4}
-    MPF8 {pmos 390 0.5 20}
+    MPF8 {pmos 390 0.5 30}
     MPU {pmos 2 0.13 1}
     MPR1 {pmos 1 0.13 1}
     MPR2 {pmos 1 0.13 1}
@@ -743,16 +743,26 @@ plan_row PB CP vdd bottom top {
 # right of the PMOS rows, and vdd lands on the left side of the well ring.
 set mp6_pitch [expr {[lindex [dict get $size MP6] 2] + 0.38}]
 set vb23_x [snap [expr {[lindex [dict get $size MP6] 3] * $mp6_pitch * 0.45}]]
-proc row_width {keys} {
-    set width 0.0
+# Neighbours of different finger widths cannot share a stripe, because
+# their contacts would overlap, so they stand apart by mixed_gap.
+set mixed_gap 1.0
+proc pmos_starts {keys} {
+    set x0 0.0
+    set starts {}
     foreach key $keys {
         lassign [drawn $key] kind total length nf
-        set width [expr {$width + $nf * ($length + 0.38)}]
+        set finger [expr {double($total) / $nf}]
+        if {[info exists previous] && abs($finger - $previous) > 1e-6} {
+            set x0 [expr {$x0 + $::mixed_gap}]
+        }
+        lappend starts $x0
+        set x0 [expr {$x0 + $nf * ($length + 0.38)}]
+        set previous $finger
     }
-    return $width
+    return [list $starts $x0]
 }
-set p1_right [row_width {MP4 MP2}]
-set widest [expr {max($p1_right, [row_width {MP6 MP8}])}]
+set p1_right [lindex [pmos_starts {MP4 MP2}] 1]
+set widest $p1_right
 foreach name [array names plan] {
     set widest [expr {max($widest, [lindex $plan($name) 2])}]
 }
@@ -806,12 +816,7 @@ draw_channel C
 set reach_pb [row_reach PB]
 set yc [expr {$rail_pmos + 0.2 + $rail_gap + $reach_pb}]
 draw_row PB $yc $pmos_rail
-# Rows of 20 um fingers leave their far edges more than 20 um from the well
-# ring and the vdd strip, so channel CP and the gap between P2 and P3 carry
-# well taps of their own (LU.a).
-set cp_tap [expr {$yc + $reach_pb + 0.5}]
-tap ntap -1.5 [expr {$cp_tap - 0.2}] $right [expr {$cp_tap + 0.2}]
-set channel_bottom(CP) [expr {$cp_tap + 0.5}]
+set channel_bottom(CP) [expr {$yc + $reach_pb + 0.4}]
 draw_channel CP
 set y [expr {$channel_bottom(CP) + $tracks(CP) * $pitch_m4 + 0.4}]
 
@@ -846,28 +851,42 @@ via 3 $vbp_x $top_y
 rect m4 [expr {$vbp_x - 0.2}] [expr {$top_y - 0.2}] [expr {$vbp_x + 0.2}] [expr {$top_y + 0.2}]
 lappend spine_y(vbp) $top_y
 
-# ROWS P1 AND P2: PMOS MIRRORS
+# ROWS P1 TO P3: PMOS MIRRORS
 # Every PMOS has vdd sources, gate vbp and an even finger count, so devices
 # in a row abut on a shared vdd stripe. P1 and P2 share one vdd bus, which
 # has a well tap strip under it.
-proc pmos_row {keys yc} {
-    set x0 0.0
+# MP2 and MP4 have no common finger width between 10 and 15 um, so P1 mixes
+# 13 and 12 um fingers. Their gate-side edges are aligned for the one strap.
+proc half_finger {keys} {
+    set half 0.0
     foreach key $keys {
-        device $key $x0 $yc [expr {$::gate_side($key)}]
-        set x0 [right_end $key]
+        lassign [drawn $key] kind total length nf
+        set half [expr {max($half, double($total) / $nf / 2.0)}]
+    }
+    return $half
+}
+
+proc pmos_row {keys yc} {
+    set half [half_finger $keys]
+    foreach key $keys x0 [lindex [pmos_starts $keys] 0] {
+        set side $::gate_side($key)
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set offset [expr {$sign * ($half - [half_finger $key])}]
+        device $key $x0 [expr {$yc + $offset}] $side
     }
 }
 set vdd_width 1.2
-array set gate_side {MP4 top MP2 top MP6 bottom MP8 bottom}
-set half_finger [expr {double([lindex [drawn MP6] 1]) / [lindex [drawn MP6] 3] / 2.0}]
-set yc [expr {$y + $bus + $bus_gap + $half_finger}]
+array set gate_side {MP4 top MP2 top MP6 bottom MP8 top}
+set yc [expr {$y + $bus + $bus_gap + [half_finger {MP4 MP2}]}]
 pmos_row {MP4 MP2} $yc
 set shared_vdd [bus_span MP4 top $vdd_width]
-set yc [expr {[lindex $shared_vdd 1] + $bus_gap + $half_finger}]
-pmos_row {MP6 MP8} $yc
+set yc [expr {[lindex $shared_vdd 1] + $bus_gap + [half_finger MP6]}]
+pmos_row MP6 $yc
 set vb23_span [bus_span MP6 top $bus]
-set vbb_top_span [bus_span MP8 top $bus]
-set top_vdd [list [expr {[lindex $vb23_span 1] + $row_gap}] [expr {[lindex $vb23_span 1] + $row_gap + 1.4}]]
+set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + [half_finger MP8]}]
+pmos_row MP8 $yc
+set vbb_top_span [bus_span MP8 bottom $bus]
+set top_vdd [list [lindex [bus_span MP8 top $bus] 0] [expr {[lindex [bus_span MP8 top $bus] 0] + 1.4}]]
 
 foreach key {MP4 MP2} {
     comb $key 1 bottom [bus_span $key bottom $bus]
@@ -876,15 +895,18 @@ comb MP4 0 top $shared_vdd "" $p1_right
 comb MP2 0 top $shared_vdd
 comb MP6 0 bottom $shared_vdd
 comb MP6 1 top $vb23_span
-comb MP8 0 bottom $shared_vdd
-comb MP8 1 top $vbb_top_span
+# the vbb drop comes up past MP8's last drain
+comb MP8 1 bottom $vbb_top_span "" [expr {max([stripe MP8 [expr {[param MP8 nf] - 1}]] + 0.1, $mr3_via + 0.2)}]
+comb MP8 0 top $top_vdd
 
 # vbp column on the right: every vbp gate, the MP2 diode and the channels
 gate_strap MP4 top "" $vbp_x
 gate_strap MP6 bottom "" $vbp_x
+gate_strap MP8 top "" $vbp_x
 set vbp_low [tcl::mathfunc::min {*}$spine_y(vbp)]
-set vbp_high [strap_via MP6 bottom $vbp_x 3]
+set vbp_high [strap_via MP8 top $vbp_x 3]
 strap_via MP4 top $vbp_x 3
+strap_via MP6 bottom $vbp_x 3
 set mp2_drain [mid [bus_span MP2 bottom $bus]]
 hwire m2 $mp2_drain [stripe MP2 1] [expr {$vbp_x + 0.19}] $bus
 via 2 $vbp_x $mp2_drain

@@ -46,25 +46,25 @@ T {10 x MN1, 100 uA into the PMOS input} -110 -20 0 0 0.25 0.25 {}
 T {PMOS MIRRORS} 600 -560 0 0 0.4 0.4 {}
 T {Plain mirrors: at 1.08 V the replica gates sit near 0.7 V, which leaves no room for a cascode
 with 50 mV over VDSAT on both devices. The 1 um length holds the copy as the drains move.} 600 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MP2 l=1u w=240u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MP2 l=1u w=240u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -210 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -240 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -240 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {100 uA diode, 10 um fingers at 0.42 uA/um keep VDSAT near 0.17 V} 690 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=1u w=520u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=1u w=520u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 90 0 1 {name=l38 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 580 60 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 60 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {2.6 x MP2, about 230 uA into MR1} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=1u w=640u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=1u w=640u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -210 0 1 {name=l46 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1280 -240 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -240 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {3.2 x MP2, about 280 uA into MR2} 1390 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=1u w=640u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=1u w=640u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 90 0 1 {name=l54 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 0 {name=l55 sig_type=std_logic lab=vbp}
@@ -194,7 +194,7 @@ C {lab_pin.sym} -1780 -30 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 -60 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {Mb and MR3 off, through the feed} -1710 -80 0 0 0.25 0.25 {}
 T {FAST START} -1800 100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 240 0 0 {name=MPB l=0.5u w=640u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 240 0 0 {name=MPB l=0.5u w=640u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 210 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 240 0 0 {name=l157 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 270 0 1 {name=l158 sig_type=std_logic lab=boost}
@@ -217,7 +217,7 @@ C {lab_pin.sym} -1780 570 0 1 {name=l168 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} -1820 600 0 0 {name=l169 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 630 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 600 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 760 0 0 {name=MPF4 l=0.5u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 760 0 0 {name=MPF4 l=0.5u w=320u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 730 0 1 {name=l400 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 760 0 0 {name=l401 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 790 0 1 {name=l402 sig_type=std_logic lab=x4}
@@ -228,7 +228,7 @@ C {lab_pin.sym} -1780 850 0 1 {name=l404 sig_type=std_logic lab=x4}
 C {lab_pin.sym} -1820 880 0 0 {name=l405 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -1780 910 0 1 {name=l406 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} -1780 880 0 1 {name=l407 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1000 0 0 {name=MPF6 l=0.5u w=390u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1000 0 0 {name=MPF6 l=0.5u w=390u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 970 0 1 {name=l408 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1000 0 0 {name=l409 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 1030 0 1 {name=l410 sig_type=std_logic lab=x6}
@@ -239,7 +239,7 @@ C {lab_pin.sym} -1780 1090 0 1 {name=l412 sig_type=std_logic lab=x6}
 C {lab_pin.sym} -1820 1120 0 0 {name=l413 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -1780 1150 0 1 {name=l414 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} -1780 1120 0 1 {name=l415 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1240 0 0 {name=MPF8 l=0.5u w=390u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1240 0 0 {name=MPF8 l=0.5u w=390u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 1210 0 1 {name=l416 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1240 0 0 {name=l417 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 1270 0 1 {name=l418 sig_type=std_logic lab=gb_boost}
