@@ -456,13 +456,109 @@ The power-down and fast-start devices are placed in rows of their own above row 
 - Each new row is a list of devices in the table near the start of the layout script. Sources on vss or vdd comb onto a tap rail beside the row, and every other terminal rises in Metal3 into a wiring channel, where each net has a Metal4 track. The script picks the riser positions and packs the tracks, so a size change is one edit of the size table.
 - One channel (C) serves both NMOS rows and the lower PMOS row, and a second (CP) the boost row. Nets that leave a channel end on the existing vg1, vb23 and vbb drops, on the vbp column, on two columns east of it (boost and fastb), on the left side of the well ring (vdd) or on a port at the west edge (iref, on, fast, gb_boost).
 - Every device with gate vbp straps it in Metal1 out to the vbp column, so it must be the last in its row. A device placed to its right with the same finger width would have its gate shorted to vbp, and the script refuses such a row.
-- MNE is one finger of 30 um by 2 um in the schematic. It is drawn as ten fingers of 3 um, which lvs merges into the same device, to keep it in a row of normal height.
+- MNE is one finger of 30 um by 2 um in the schematic. It is drawn as four fingers of 7.5 um, which lvs merges into the same device, to keep it in a row of normal height.
 - XCK lies over the right end of channel C. Its bottom plate takes fast_k through a Metal5 tab from the fast_k track, and its top plate reaches the vbp column in TopMetal1 above the channel, so the stack down to Metal3 crosses no track.
 
 The core grew from 112.9 by 84.5 um to 117.9 by 120.0 um, and its wiring from 883 to 1743 fF, of which 725 fF is on vbp (``signoff extract`` on commit 6ab0063). The RF nets kept their 11, 11, 24, 16 and 53 fF on src, dcg, g2, g3 and sum.
 
 With the core extracted the noise figure at slow_hot_high_res rose from 4.52 to 4.85 dB, the lowest gain fell by about 1 dB at every corner, and the lowest Rollett k fell from 2.4 to 1.64 at fast_cold (``signoff run``, schematic against extracted).
 The wiring adds only 11 to 53 fF on the RF nets. The larger part of the change comes from the RF devices being simulated finger by finger, with more gate capacitance and their own junctions, which lowers D2 to 0.90, D3 to 0.89 and the dcg response at tt to 0.70 at -57 degrees.
+
+Every finger of the drawn core is its own device in the extracted netlist, and the bias PMOS with 10 um fingers made up 378 of its 661 MOS.
+A transient of the whole circuit cost about three times the CPU time of the schematic, so the bias PMOS are now drawn with wider fingers at the same total width and length, and the schematic's ng follows the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - fingers before
+     - fingers now
+     - finger width now (um)
+   * - MP2
+     - 240/1
+     - 24
+     - 20
+     - 12
+   * - MP4
+     - 520/1
+     - 52
+     - 40
+     - 13
+   * - MP6, MP8
+     - 640/1
+     - 64
+     - 50
+     - 12.8
+   * - MPB
+     - 640/0.5
+     - 64
+     - 50
+     - 12.8
+   * - MPF4
+     - 320/0.5
+     - 32
+     - 25
+     - 12.8
+   * - MPF6, MPF8
+     - 390/0.5
+     - 39
+     - 30
+     - 13
+
+- The kit's PMOS model stops scaling with width above about 15 um a finger. A PMOS diode of L = 1 um at 0.42 uA per um of width reads a vgs of 432.3 mV with 10 um fingers, 432.9 mV with 13 um, 434.1 mV with 15 um, 452.6 mV with 20 um and 587.6 mV with 40 um (ngspice op at tt and 27 C), and at L = 0.5 um 20 um fingers add 32 mV. The fingers are therefore kept at 12 to 13 um.
+- 20 um fingers (19.5 um for MPF6 and MPF8) were tried first. They took the core to 467 MOS, but vbp fell by 20 mV, and MPF6 and MPF8 sat 4.7 mV of vgs away from MPB and MPF4, which would shift the fast-start currents against the final ones. That layout is not kept.
+- No finger width between 10 and 15 um divides both 240 and 520 um on the 5 nm grid, so MP2 has 12 um fingers and MP4 13 um. Their gate-side edges are aligned for the one vbp strap, and they stand 1 um apart, because the generator's contacts overlap on a stripe shared by two finger widths.
+- MP8's vbb bus is extended to the vbb drop from MR3, which the shorter row no longer reaches.
+- The RF devices, the replicas, MN1 to MN4, MNB and MND keep their fingers, since their finger widths set mirror ratios or the RF layout. MNS4 and MNS6 keep 3 um fingers, because wider ones would raise row N1 for ten devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - MOS in the extracted core (PMOS)
+     - 661 (398)
+     - 572 (315)
+   * - core size (um)
+     - 117.9 by 119.3 (14063 um^2)
+     - 103.6 by 133.7 (13852 um^2)
+   * - wiring capacitance, total (fF)
+     - 1680
+     - 1642
+   * - wiring capacitance on vbp (fF)
+     - 723
+     - 698
+   * - wiring capacitance on src, dcg, g2, g3 and sum (fF)
+     - 11.0, 10.9, 23.5, 15.7, 52.8
+     - 11.0, 10.9, 23.5, 15.7, 52.8
+   * - lowest gain, tt and fast_cold_low_res (dB)
+     - 18.352, 19.648
+     - 18.338, 19.632
+   * - highest S11, tt and fast_cold_low_res (dB)
+     - -9.096, -7.808
+     - -9.104, -7.820
+   * - highest noise figure, tt and fast_cold_low_res (dB)
+     - 4.190, 3.336
+     - 4.193, 3.339
+   * - power at tt (mW)
+     - 16.499
+     - 16.461
+   * - drain currents of M1, M2, M3 and Mb at tt (mA)
+     - 2.012, 6.044, 1.511, 3.254
+     - 2.006, 6.031, 1.508, 3.248
+   * - lowest bias margin at tt (mV)
+     - 228.07 (MN2)
+     - 228.07 (MN2)
+   * - CPU time of one tone run at tt (s)
+     - 144
+     - 125
+
+The RF nets keep their wiring, and the drain currents fall by 0.2 to 0.3 %, because MP4, MP6 and MP8 now copy MP2 at slightly wider fingers. The schematic moves alike (16.460 mW at tt, ``signoff sim`` tone with ``--schematic``), so the two views still agree.
+The figures come from ``signoff extract`` and from ``signoff sim`` with the core extracted and no mismatch (ac and noise at tt and fast_cold_low_res, tone at tt), on commit 6cb55c0 before and on commit 5609f0f now.
+The CPU time is the user time of one tone run at one thread, with the two runs side by side on a machine shared with other work. An earlier pair, run at different times, read 211 and 153 s.
+The wake bench was not run on this layout. With 13 % fewer MOS it will not by itself come under 15 minutes a corner.
 
 Input match at the cold, fast crossing
 --------------------------------------
