@@ -10,7 +10,7 @@ set size {
     MNB {nmos 24 0.5 12}
     MNBS {nmos 4 0.13 2}
     MND {nmos 8 0.5 4}
-    MNE {nmos 30 2 1 10}    ;# one finger of 30 um drawn as ten, which lvs merges
+    MNE {nmos 30 2 1 4}     ;# one finger of 30 um drawn as four, which lvs merges
     MNU1 {nmos 1 0.13 1}
     MNU2 {nmos 1 0.13 1}
     MNU3 {nmos 1 0.13 1}
@@ -22,17 +22,17 @@ set size {
     MNR6 {nmos 4 0.13 2}
     MNS4 {nmos 30 0.13 10}
     MNS6 {nmos 30 0.13 10}
-    MP2 {pmos 240 1 24}
-    MP4 {pmos 520 1 52}
-    MP6 {pmos 640 1 64}
-    MP8 {pmos 640 1 64}
-    MPB {pmos 640 0.5 64}
+    MP2 {pmos 240 1 20}
+    MP4 {pmos 520 1 40}
+    MP6 {pmos 640 1 50}
+    MP8 {pmos 640 1 50}
+    MPB {pmos 640 0.5 50}
     MPBS {pmos 10 0.13 2}
-    MPF4 {pmos 320 0.5 32}
+    MPF4 {pmos 320 0.5 25}
     MPS4 {pmos 20 0.13 4}
-    MPF6 {pmos 390 0.5 39}
+    MPF6 {pmos 390 0.5 30}
     MPS6 {pmos 20 0.13 4}
-    MPF8 {pmos 390 0.5 39}
+    MPF8 {pmos 390 0.5 30}
     MPU {pmos 2 0.13 1}
     MPR1 {pmos 1 0.13 1}
     MPR2 {pmos 1 0.13 1}
@@ -743,10 +743,25 @@ plan_row PB CP vdd bottom top {
 # right of the PMOS rows, and vdd lands on the left side of the well ring.
 set mp6_pitch [expr {[lindex [dict get $size MP6] 2] + 0.38}]
 set vb23_x [snap [expr {[lindex [dict get $size MP6] 3] * $mp6_pitch * 0.45}]]
-set p1_right 0.0
-foreach key {MP4 MP2} {
-    set p1_right [expr {$p1_right + [lindex [dict get $size $key] 3] * ([lindex [dict get $size $key] 2] + 0.38)}]
+# Neighbours of different finger widths cannot share a stripe, because
+# their contacts would overlap, so they stand apart by mixed_gap.
+set mixed_gap 1.0
+proc pmos_starts {keys} {
+    set x0 0.0
+    set starts {}
+    foreach key $keys {
+        lassign [drawn $key] kind total length nf
+        set finger [expr {double($total) / $nf}]
+        if {[info exists previous] && abs($finger - $previous) > 1e-6} {
+            set x0 [expr {$x0 + $::mixed_gap}]
+        }
+        lappend starts $x0
+        set x0 [expr {$x0 + $nf * ($length + 0.38)}]
+        set previous $finger
+    }
+    return [list $starts $x0]
 }
+set p1_right [lindex [pmos_starts {MP4 MP2}] 1]
 set widest $p1_right
 foreach name [array names plan] {
     set widest [expr {max($widest, [lindex $plan($name) 2])}]
@@ -840,22 +855,35 @@ lappend spine_y(vbp) $top_y
 # Every PMOS has vdd sources, gate vbp and an even finger count, so devices
 # in a row abut on a shared vdd stripe. P1 and P2 share one vdd bus, which
 # has a well tap strip under it.
-proc pmos_row {keys yc} {
-    set x0 0.0
+# MP2 and MP4 have no common finger width between 10 and 15 um, so P1 mixes
+# 13 and 12 um fingers. Their gate-side edges are aligned for the one strap.
+proc half_finger {keys} {
+    set half 0.0
     foreach key $keys {
-        device $key $x0 $yc [expr {$::gate_side($key)}]
-        set x0 [right_end $key]
+        lassign [drawn $key] kind total length nf
+        set half [expr {max($half, double($total) / $nf / 2.0)}]
+    }
+    return $half
+}
+
+proc pmos_row {keys yc} {
+    set half [half_finger $keys]
+    foreach key $keys x0 [lindex [pmos_starts $keys] 0] {
+        set side $::gate_side($key)
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set offset [expr {$sign * ($half - [half_finger $key])}]
+        device $key $x0 [expr {$yc + $offset}] $side
     }
 }
 set vdd_width 1.2
 array set gate_side {MP4 top MP2 top MP6 bottom MP8 top}
-set yc [expr {$y + $bus + $bus_gap + 5.0}]
+set yc [expr {$y + $bus + $bus_gap + [half_finger {MP4 MP2}]}]
 pmos_row {MP4 MP2} $yc
 set shared_vdd [bus_span MP4 top $vdd_width]
-set yc [expr {[lindex $shared_vdd 1] + $bus_gap + 5.0}]
+set yc [expr {[lindex $shared_vdd 1] + $bus_gap + [half_finger MP6]}]
 pmos_row MP6 $yc
 set vb23_span [bus_span MP6 top $bus]
-set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + 5.0}]
+set yc [expr {[lindex $vb23_span 1] + $row_gap + $bus + $bus_gap + [half_finger MP8]}]
 pmos_row MP8 $yc
 set vbb_top_span [bus_span MP8 bottom $bus]
 set top_vdd [list [lindex [bus_span MP8 top $bus] 0] [expr {[lindex [bus_span MP8 top $bus] 0] + 1.4}]]
@@ -867,7 +895,8 @@ comb MP4 0 top $shared_vdd "" $p1_right
 comb MP2 0 top $shared_vdd
 comb MP6 0 bottom $shared_vdd
 comb MP6 1 top $vb23_span
-comb MP8 1 bottom $vbb_top_span
+# the vbb drop comes up past MP8's last drain
+comb MP8 1 bottom $vbb_top_span "" [expr {max([stripe MP8 [expr {[param MP8 nf] - 1}]] + 0.1, $mr3_via + 0.2)}]
 comb MP8 0 top $top_vdd
 
 # vbp column on the right: every vbp gate, the MP2 diode and the channels
