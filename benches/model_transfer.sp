@@ -12,7 +12,7 @@ Cref iref 0 50f
 * DRIVEN FROM A 50 OHM SOURCE, 2 V EMF
 Vs emf 0 dc 0 ac 2
 Rs emf rfin 50 noisy=0
-xlna rfin out iref vdd 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna
 Cmix out 0 100f
 Rmix out 0 2k noisy=0
 
@@ -25,7 +25,7 @@ Cref_t iref_t 0 50f
 Rs_t rfin_t 0 50
 xmatch_t rfin_t src_t 0 lna_match
 xcore_t src_t dcg_t vg1_t g2_t g3_t sum_t vb23_t vbb_t gb_boost_t iref_t vdd 0 vdd 0 lna_core
-xpassive_t vdd 0 dcg_t src_t sum_t g2_t g3_t gb_t vg1_t vb23_t vbb_t 0 gb_boost_t lna_passive
+xpassive_t vdd 0 dcg_t src_t sum_t g2_t g3_t gb_t vg1_t vb23_t vbb_t 0 gb_boost_t 0 lna_passive
 xbuffer_t gb_t out_t vdd 0 lna_buffer
 xwires_t src_t dcg_t g2_t g3_t sum_t gb_t 0 lna_wires
 Cmix_t out_t 0 100f

@@ -14,7 +14,7 @@ Cref iref 0 50f
 * after the bias has settled.
 Bpulse emf 0 v = 10m*exp(-0.5*((time-810n)/0.967n)^2)*cos(2*pi*6489.6meg*(time-810n))
 Rs emf rfin 50
-xlna rfin out iref vdd 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna
 
 * MIXER INPUT
 Cmix out 0 100f

@@ -10,7 +10,7 @@ Cref iref 0 50f
 * 50 OHM PORTS AT THE PAD AND AT THE MIXER INPUT
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
-xlna rfin out iref vdd 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna
 
 * MIXER INPUT INSIDE THE TWO-PORT
 Cmix out 0 100f

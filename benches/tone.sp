@@ -14,7 +14,7 @@ Cref iref 0 50f
 * The tone waits until 800 ns.
 Vs emf 0 dc 0 sin(0 6.325m 6.5g 800n)
 Rs emf rfin 50
-xlna rfin out iref vdd 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna
 
 * MIXER INPUT
 Cmix out 0 100f

@@ -16,7 +16,7 @@ Cref iref 0 50f
 V1 tone1 0 dc 0 sin(0 {amplitude} 7.4g)
 V2 emf tone1 dc 0 sin(0 {amplitude} 7.8g)
 Rs emf rfin 50
-xlna rfin out iref vdd 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna
 
 * MIXER INPUT
 Cmix out 0 100f

@@ -1,19 +1,22 @@
 // Power-down sequencer that wakes the LNA in a fixed number of clock cycles.
 module lna_seq #(
     parameter int N_FAST = 7,
-    parameter int N_SETTLE = 2
+    parameter int N_HOLD = 2,
+    parameter int N_SETTLE = 1
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
     output logic on,
     output logic fast,
+    output logic bypass,
     output logic ready
 );
 
-    localparam int COUNT_WIDTH = $clog2(N_FAST + N_SETTLE);
+    localparam int COUNT_WIDTH = $clog2(N_FAST + N_HOLD + N_SETTLE);
     localparam logic [COUNT_WIDTH-1:0] FAST_END = N_FAST - 1;
-    localparam logic [COUNT_WIDTH-1:0] SETTLE_END = N_FAST + N_SETTLE - 1;
+    localparam logic [COUNT_WIDTH-1:0] HOLD_END = N_FAST + N_HOLD - 1;
+    localparam logic [COUNT_WIDTH-1:0] SETTLE_END = N_FAST + N_HOLD + N_SETTLE - 1;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -48,17 +51,19 @@ module lna_seq #(
     assign gated_clk = clk & gate_latch;
 
     // STATE
-    // OFF, START, SETTLE and ON are {on, fast, ready} = 000, 110, 100 and 101,
-    // so every output is a flop. The state follows en_q one edge after the
-    // enable flop samples en, in both directions, and ready rises
-    // 1 + N_FAST + N_SETTLE edges after the edge that samples en high.
+    // OFF, START, HOLD, SETTLE and ON are {on, fast, bypass, ready} = 0000,
+    // 1110, 1010, 1000 and 1001, so every output is a flop. The state follows
+    // en_q one edge after the enable flop samples en, in both directions, and
+    // ready rises 1 + N_FAST + N_HOLD + N_SETTLE edges after the edge that
+    // samples en high.
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
-            {on, fast, ready} <= 3'b000;
+            {on, fast, bypass, ready} <= 4'b0000;
             count <= '0;
         end else begin
             on <= en_q;
             fast <= en_q & (!on | (fast & count != FAST_END));
+            bypass <= en_q & (!on | (bypass & count != HOLD_END));
             ready <= en_q & (ready | count == SETTLE_END);
             count <= (en_q & on & !ready) ? count + 1'b1 : '0;
         end

@@ -26,7 +26,7 @@ select -assert-none {t:$*}
 stat -liberty $liberty
 
 # Each output must come straight from a flop, because it drives analog switches.
-foreach port {on fast ready} {
+foreach port {on fast bypass ready} {
     select -assert-count 1 w:$port %ci1:+sg13g2_dfrbpq_1\[Q\] t:sg13g2_dfrbpq_1 %i
 }
 

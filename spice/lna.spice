@@ -1,10 +1,10 @@
 * UWB receive LNA, top level
 .include wires.spice
 
-.subckt lna rfin out iref on fast vdd vss
+.subckt lna rfin out iref on fast bypass vdd vss
 xmatch rfin src vss lna_match
 xcore src dcg vg1 g2 g3 sum vb23 vbb gb_boost iref on fast vdd vss lna_core
-xpassive vdd vss dcg src sum g2 g3 gb vg1 vb23 vbb fast gb_boost lna_passive
+xpassive vdd vss dcg src sum g2 g3 gb vg1 vb23 vbb fast gb_boost bypass lna_passive
 xbuffer gb out vdd vss lna_buffer
 xwires src dcg g2 g3 sum gb vss lna_wires
 .ends lna

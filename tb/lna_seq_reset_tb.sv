@@ -5,21 +5,23 @@ module lna_seq_reset_tb;
     localparam realtime PERIOD = 8.012;
 
     logic clk, rst_n, en;
-    logic on, fast, ready;
+    logic on, fast, bypass, ready;
     int   unknown = 0;
     int   samples = 0;
 
     lna_seq dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .ready(ready)
+        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .bypass(bypass), .ready(ready)
     );
 
     task automatic sample(input string what);
         samples++;
         if (^on === 1'bx) unknown++;
         if (^fast === 1'bx) unknown++;
+        if (^bypass === 1'bx) unknown++;
         if (^ready === 1'bx) unknown++;
-        if (^{on, fast, ready} === 1'bx)
-            $display("%0.3f ns: %s: on fast ready = %b %b %b", $realtime, what, on, fast, ready);
+        if (^{on, fast, bypass, ready} === 1'bx)
+            $display("%0.3f ns: %s: on fast bypass ready = %b %b %b %b", $realtime, what, on, fast,
+                     bypass, ready);
     endtask
 
     initial begin

@@ -3,15 +3,17 @@
 module lna_seq_tb;
 
     localparam int N_FAST = 7;
-    localparam int N_SETTLE = 2;
-    localparam int LATENCY = 1 + N_FAST + N_SETTLE;
+    localparam int N_HOLD = 2;
+    localparam int N_SETTLE = 1;
+    localparam int BYPASS_END = N_FAST + N_HOLD;
+    localparam int LATENCY = 1 + N_FAST + N_HOLD + N_SETTLE;
     localparam realtime PERIOD = 8.012;  // 124.8 MHz, rounded to the picosecond
     localparam realtime TOLERANCE = 0.001;
 
     logic clk = 1'b0;
     logic rst_n;
     logic en;
-    logic on, fast, ready;
+    logic on, fast, bypass, ready;
     logic settled;
     int   model_errors;
 
@@ -19,27 +21,28 @@ module lna_seq_tb;
     int    checks = 0;
     string scenario = "power-up";
 
-    lna_seq #(.N_FAST(N_FAST), .N_SETTLE(N_SETTLE)) dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .ready(ready)
+    lna_seq #(.N_FAST(N_FAST), .N_HOLD(N_HOLD), .N_SETTLE(N_SETTLE)) dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .on(on), .fast(fast), .bypass(bypass), .ready(ready)
     );
 
     wake_model wake (
-        .on(on), .fast(fast), .ready(ready), .settled(settled), .errors(model_errors)
+        .on(on), .fast(fast), .bypass(bypass), .ready(ready), .settled(settled),
+        .errors(model_errors)
     );
 
     always #(PERIOD / 2) clk = !clk;
 
     // REFERENCE
-    // When the enable flop samples en high at edge E, on and fast rise at
-    // E + 1, fast falls at E + 1 + N_FAST and ready rises at
-    // E + 1 + N_FAST + N_SETTLE. A low en sampled at E clears every output at
-    // E + 1. So the outputs follow from how many edges in a row the state has
-    // seen en_q high.
+    // When the enable flop samples en high at edge E, on, fast and bypass
+    // rise at E + 1, fast falls at E + 1 + N_FAST, bypass at
+    // E + 1 + N_FAST + N_HOLD and ready rises at E + LATENCY. A low en
+    // sampled at E clears every output at E + 1. So the outputs follow from
+    // how many edges in a row the state has seen en_q high.
     logic ref_sync = 1'b0;
     logic ref_reset_n = 1'b0;
     logic ref_en_q = 1'b0;
     int   high_edges = 0;
-    logic expected_on, expected_fast, expected_ready;
+    logic expected_on, expected_fast, expected_bypass, expected_ready;
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -56,15 +59,18 @@ module lna_seq_tb;
 
     assign expected_on = high_edges >= 1;
     assign expected_fast = high_edges >= 1 && high_edges <= N_FAST;
+    assign expected_bypass = high_edges >= 1 && high_edges <= BYPASS_END;
     assign expected_ready = high_edges >= LATENCY;
 
     // CHECKS
-    task automatic expect_outputs(input logic want_on, want_fast, want_ready, input string what);
+    task automatic expect_outputs(input logic want_on, want_fast, want_bypass, want_ready,
+                                  input string what);
         checks++;
-        if ({on, fast, ready} !== {want_on, want_fast, want_ready}) begin
+        if ({on, fast, bypass, ready} !== {want_on, want_fast, want_bypass, want_ready}) begin
             failures++;
-            $display("%0.3f ns: %s, %s: on fast ready = %b %b %b, expected %b %b %b", $realtime,
-                     scenario, what, on, fast, ready, want_on, want_fast, want_ready);
+            $display("%0.3f ns: %s, %s: on fast bypass ready = %b %b %b %b, expected %b %b %b %b",
+                     $realtime, scenario, what, on, fast, bypass, ready, want_on, want_fast,
+                     want_bypass, want_ready);
         end
     endtask
 
@@ -90,11 +96,11 @@ module lna_seq_tb;
     logic compare = 1'b0;
 
     always @(negedge clk)
-        if (compare) expect_outputs(expected_on, expected_fast, expected_ready, "cycle");
+        if (compare) expect_outputs(expected_on, expected_fast, expected_bypass, expected_ready, "cycle");
 
     // EDGE TIMES
     realtime last_edge = -1.0;
-    realtime on_rise, on_fall, fast_rise, fast_fall, ready_rise, ready_fall;
+    realtime on_rise, on_fall, fast_rise, fast_fall, bypass_rise, bypass_fall, ready_rise, ready_fall;
     int      ready_rises = 0;
 
     always @(posedge clk) last_edge = $realtime;
@@ -103,6 +109,8 @@ module lna_seq_tb;
     always @(negedge on) on_fall = $realtime;
     always @(posedge fast) fast_rise = $realtime;
     always @(negedge fast) fast_fall = $realtime;
+    always @(posedge bypass) bypass_rise = $realtime;
+    always @(negedge bypass) bypass_fall = $realtime;
     always @(negedge ready) ready_fall = $realtime;
 
     always @(posedge ready) begin
@@ -123,10 +131,11 @@ module lna_seq_tb;
         previous = $realtime;
     endtask
 
-    realtime on_change = -1.0, fast_change = -1.0, ready_change = -1.0;
+    realtime on_change = -1.0, fast_change = -1.0, bypass_change = -1.0, ready_change = -1.0;
 
     always @(on) check_output_change("on", on_change);
     always @(fast) check_output_change("fast", fast_change);
+    always @(bypass) check_output_change("bypass", bypass_change);
     always @(ready) check_output_change("ready", ready_change);
 
     // STIMULUS
@@ -144,7 +153,7 @@ module lna_seq_tb;
     // Reset is asserted and released between edges, as from an asynchronous source.
     task automatic assert_reset;
         @(posedge clk) #(PERIOD * 0.37) rst_n = 1'b0;
-        #0.1 expect_outputs(1'b0, 1'b0, 1'b0, "at reset");
+        #0.1 expect_outputs(1'b0, 1'b0, 1'b0, 1'b0, "at reset");
     endtask
 
     task automatic release_reset(output realtime first_edge);
@@ -165,9 +174,13 @@ module lna_seq_tb;
         idle(LATENCY + 3);
         expect_time("on rose", on_rise, sampled_high + PERIOD);
         expect_time("fast rose", fast_rise, sampled_high + PERIOD);
+        expect_time("bypass rose", bypass_rise, sampled_high + PERIOD);
         expect_time("on fell", on_fall, sampled_low + PERIOD);
         if (cycles > N_FAST) expect_time("fast fell", fast_fall, sampled_high + (1 + N_FAST) * PERIOD);
         else expect_time("fast fell", fast_fall, sampled_low + PERIOD);
+        if (cycles > BYPASS_END)
+            expect_time("bypass fell", bypass_fall, sampled_high + (1 + BYPASS_END) * PERIOD);
+        else expect_time("bypass fell", bypass_fall, sampled_low + PERIOD);
         if (cycles >= LATENCY) begin
             expect_count("ready rose", ready_rises - rises, 1);
             expect_time("ready rose", ready_rise, sampled_high + LATENCY * PERIOD);
@@ -187,7 +200,7 @@ module lna_seq_tb;
         assert_reset;
         en <= en_in_reset;
         idle(3);
-        expect_outputs(1'b0, 1'b0, 1'b0, "in reset");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b0, "in reset");
         en <= 1'b1;
         rises = ready_rises;
         release_reset(first_edge);
@@ -209,7 +222,7 @@ module lna_seq_tb;
         // RESET WITH EN UNKNOWN
         scenario = "reset with en unknown";
         #(PERIOD * 0.2) rst_n = 1'b0;
-        #0.1 expect_outputs(1'b0, 1'b0, 1'b0, "at reset");
+        #0.1 expect_outputs(1'b0, 1'b0, 1'b0, 1'b0, "at reset");
         compare = 1'b1;
         idle(4);
         @(posedge clk) en <= 1'b0;
@@ -224,15 +237,16 @@ module lna_seq_tb;
         expect_count("ready rose", ready_rises - rises, 1);
         expect_time("on rose", on_rise, sampled_high + PERIOD);
         expect_time("fast fell", fast_fall, sampled_high + (1 + N_FAST) * PERIOD);
+        expect_time("bypass fell", bypass_fall, sampled_high + (1 + BYPASS_END) * PERIOD);
         expect_time("ready rose", ready_rise, sampled_high + LATENCY * PERIOD);
-        expect_outputs(1'b1, 1'b0, 1'b1, "held");
+        expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "held");
         launch_en(1'b0, sampled_low);
         idle(2);
         expect_time("on fell", on_fall, sampled_low + PERIOD);
         expect_time("ready fell", ready_fall, sampled_low + PERIOD);
         idle(4);
 
-        // EN PULSES, DROPPED IN START, IN SETTLE AND IN ON
+        // EN PULSES, DROPPED IN START, HOLD, SETTLE AND ON
         for (int cycles = 1; cycles <= LATENCY + 2; cycles++) pulse_en(cycles);
 
         // ONE-CYCLE PULSES BACK TO BACK
@@ -276,10 +290,12 @@ module lna_seq_tb;
 
         // RESET MID-SEQUENCE
         reset_during(2, 1'b1);
-        reset_during(N_FAST + 2, 1'b1);
+        reset_during(N_FAST + 1, 1'b1);
+        reset_during(BYPASS_END + 1, 1'b1);
         reset_during(LATENCY + 3, 1'b1);
         reset_during(N_FAST, 1'bx);
-        reset_during(N_FAST + N_SETTLE, 1'bx);
+        reset_during(BYPASS_END, 1'bx);
+        reset_during(LATENCY - 1, 1'bx);
 
         // RESET IN ON, EN LOW AFTER IT
         scenario = "reset in ON, en low at release";
@@ -290,7 +306,7 @@ module lna_seq_tb;
         idle(2);
         release_reset(first_edge);
         idle(LATENCY + 2);
-        expect_outputs(1'b0, 1'b0, 1'b0, "after release");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b0, "after release");
 
         // RESULT
         failures += model_errors;

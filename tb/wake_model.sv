@@ -2,18 +2,22 @@
 
 module wake_model #(
     parameter realtime FAST_TIME = 52.0,    // bias at its fast-phase value at slow_cold
-    parameter realtime SETTLE_TIME = 12.0,  // decay of the release steps on g2, g3 and gb
+    parameter realtime HOLD_TIME = 14.0,    // gates on their replicas after the boost is out
+    parameter realtime SETTLE_TIME = 6.0,   // decay of the bypass release steps on g2, g3 and gb
     parameter realtime STEP = 0.1
 ) (
     input  logic on,
     input  logic fast,
+    input  logic bypass,
     input  logic ready,
     output logic settled,
     output int   errors
 );
 
+    logic    boosted = 1'b0;
     logic    biased = 1'b0;
     realtime fast_rise = 0.0;
+    realtime fast_fall = 0.0;
     realtime release_time = 0.0;
 
     initial begin
@@ -22,23 +26,35 @@ module wake_model #(
     end
 
     // BIAS
-    // Settled needs fast held for FAST_TIME with on high, then SETTLE_TIME
-    // with on high and fast low. Dropping on, or raising fast again, loses it.
+    // Settled needs fast held for FAST_TIME with on high, then bypass held for
+    // HOLD_TIME after fast falls, then SETTLE_TIME with on high and both low.
+    // Dropping on, or raising fast or bypass again, loses it.
     always @(posedge fast) fast_rise = $realtime;
 
-    always @(negedge on or posedge fast) biased = 1'b0;
+    always @(negedge on or posedge fast or posedge bypass) begin
+        boosted = 1'b0;
+        biased = 1'b0;
+    end
 
-    // The order of the two falling edges at one instant is not defined, so
-    // the bias is kept only if on is still high after both.
+    // The order of falling edges at one instant is not defined, so each is
+    // judged only after every edge of that instant.
     always @(negedge fast) begin
         #0;
-        if (on === 1'b1 && $realtime - fast_rise >= FAST_TIME) begin
+        if (on === 1'b1 && bypass === 1'b1 && $realtime - fast_rise >= FAST_TIME) begin
+            boosted = 1'b1;
+            fast_fall = $realtime;
+        end
+    end
+
+    always @(negedge bypass) begin
+        #0;
+        if (on === 1'b1 && fast === 1'b0 && boosted && $realtime - fast_fall >= HOLD_TIME) begin
             biased = 1'b1;
             release_time = $realtime;
         end
     end
 
-    always #(STEP) settled = on === 1'b1 && fast === 1'b0 && biased
+    always #(STEP) settled = on === 1'b1 && fast === 1'b0 && bypass === 1'b0 && biased
                              && $realtime - release_time >= SETTLE_TIME;
 
     // CHECKS
@@ -56,11 +72,19 @@ module wake_model #(
             $display("%0.3f ns: wake model: the bias was lost while ready is high", $realtime);
         end
 
-    always @(posedge fast) begin
+    always @(posedge fast or posedge bypass) begin
         #0;
         if (on !== 1'b1) begin
             errors++;
-            $display("%0.3f ns: wake model: fast is high while on is low", $realtime);
+            $display("%0.3f ns: wake model: fast or bypass is high while on is low", $realtime);
+        end
+    end
+
+    always @(posedge fast or negedge bypass) begin
+        #0;
+        if (fast === 1'b1 && bypass !== 1'b1) begin
+            errors++;
+            $display("%0.3f ns: wake model: the boost is on with the feed bypass open", $realtime);
         end
     end
 

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -40 0 0 {name=p10 lab=vb23}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vbb}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=fast}
 C {iopin.sym} -400 80 0 0 {name=p13 lab=gb_boost}
+C {ipin.sym} -400 120 0 0 {name=p14 lab=bypass}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=peak}
@@ -71,29 +72,30 @@ C {lab_pin.sym} 1560 30 0 0 {name=l26 sig_type=std_logic lab=g2_feed}
 T {Lg2 0.08 nH: resonates M2's input near 20 GHz, so the M2 path
 rises at the top of the band where the M3 path falls} 1580 50 0 0 0.2 0.2 {}
 T {FEED BYPASS} 0 520 0 0 0.4 0.4 {}
-T {Closed while fast is high, so g2, g3 and gb follow their replicas instead of the 26 ns feeds.
+T {Closed while bypass is high, so g2, g3 and gb follow their replicas instead of the 26 ns feeds.
+bypass stays high for a few cycles after fast falls, so the gates take up the replicas' settled values.
 At 0.6 to 0.75 V only a PMOS conducts well. Each NMOS cancels its PMOS's charge as they open
 on slow, opposite ramps, and the feeds take the rest away before ready. Every switch has gate lines
 of its own, because a shared line would couple gb back into g2 through the overlaps.} 0 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 760 0 0 {name=l101 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 20 790 0 1 {name=l102 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} -20 760 0 0 {name=l101 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 20 790 0 1 {name=l102 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 20 760 0 1 {name=l103 sig_type=std_logic lab=vdd}
 T {receiver on vdd} 90 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MNR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l104 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} -20 880 0 0 {name=l105 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 20 850 0 1 {name=l104 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} -20 880 0 0 {name=l105 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 20 910 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l109 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} 20 1030 0 1 {name=l110 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} -20 1000 0 0 {name=l109 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} 20 1030 0 1 {name=l110 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 20 1000 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MNR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 1 {name=l112 sig_type=std_logic lab=fast_i}
-C {lab_pin.sym} -20 1120 0 0 {name=l113 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 20 1090 0 1 {name=l112 sig_type=std_logic lab=bypass_i}
+C {lab_pin.sym} -20 1120 0 0 {name=l113 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 20 1150 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1120 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 760 0 0 {name=MPW2 l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -109,23 +111,23 @@ C {lab_pin.sym} 620 910 0 1 {name=l122 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 620 880 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1000 0 0 {name=l125 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 580 1000 0 0 {name=l125 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 620 1030 0 1 {name=l126 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 620 1000 0 1 {name=l127 sig_type=std_logic lab=vdd}
 T {weak, slow rise} 690 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1120 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1090 0 1 {name=l128 sig_type=std_logic lab=bp2}
-C {lab_pin.sym} 580 1120 0 0 {name=l129 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 580 1120 0 0 {name=l129 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 620 1150 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1120 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1240 0 0 {name=MPN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1240 0 0 {name=l133 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 580 1240 0 0 {name=l133 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 620 1270 0 1 {name=l134 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 620 1240 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1360 0 0 {name=MNN2 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1330 0 1 {name=l136 sig_type=std_logic lab=bn2}
-C {lab_pin.sym} 580 1360 0 0 {name=l137 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 580 1360 0 0 {name=l137 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 620 1390 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1360 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {weak, slow fall} 690 1340 0 0 0.25 0.25 {}
@@ -142,22 +144,22 @@ C {lab_pin.sym} 1320 910 0 1 {name=l146 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 880 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1000 0 0 {name=MPP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1000 0 0 {name=l149 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 1280 1000 0 0 {name=l149 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 1320 1030 0 1 {name=l150 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 1320 1000 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1120 0 0 {name=MNP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1090 0 1 {name=l152 sig_type=std_logic lab=bp3}
-C {lab_pin.sym} 1280 1120 0 0 {name=l153 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 1280 1120 0 0 {name=l153 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 1320 1150 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1120 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1240 0 0 {name=MPN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1210 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1240 0 0 {name=l157 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1280 1240 0 0 {name=l157 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 1320 1270 0 1 {name=l158 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 1320 1240 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1360 0 0 {name=MNN3 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1330 0 1 {name=l160 sig_type=std_logic lab=bn3}
-C {lab_pin.sym} 1280 1360 0 0 {name=l161 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1280 1360 0 0 {name=l161 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 1320 1390 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1360 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 760 0 0 {name=MPWB l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -173,22 +175,22 @@ C {lab_pin.sym} 2020 910 0 1 {name=l170 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 2020 880 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l173 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 1980 1000 0 0 {name=l173 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 2020 1030 0 1 {name=l174 sig_type=std_logic lab=bpb}
 C {lab_pin.sym} 2020 1000 0 1 {name=l175 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1120 0 0 {name=MNPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1090 0 1 {name=l176 sig_type=std_logic lab=bpb}
-C {lab_pin.sym} 1980 1120 0 0 {name=l177 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 1980 1120 0 0 {name=l177 sig_type=std_logic lab=bypass_i}
 C {lab_pin.sym} 2020 1150 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1120 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1240 0 0 {name=MPNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1210 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 1240 0 0 {name=l181 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1980 1240 0 0 {name=l181 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 2020 1270 0 1 {name=l182 sig_type=std_logic lab=bnb}
 C {lab_pin.sym} 2020 1240 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=MNNB l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1330 0 1 {name=l184 sig_type=std_logic lab=bnb}
-C {lab_pin.sym} 1980 1360 0 0 {name=l185 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1980 1360 0 0 {name=l185 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 2020 1390 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1360 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {GB FAST START} 2600 520 0 0 0.4 0.4 {}
