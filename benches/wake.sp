@@ -6,7 +6,7 @@ LNA wake-up from power-down, sequencer and analog together
 * 124.8 MHz receiver clock. The controller's en flop changes D half a cycle
 * before the edge that launches en, and the sequencer samples en one cycle later.
 .param period=8.01282n
-.param wake_cycles=10
+.param wake_cycles=11
 .param launch_1=100
 .param drop=120
 .param launch_2=130

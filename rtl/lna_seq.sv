@@ -1,7 +1,7 @@
 // Power-down sequencer that wakes the LNA in a fixed number of clock cycles.
 module lna_seq #(
-    parameter int N_FAST = 7,
-    parameter int N_HOLD = 2,
+    parameter int N_FAST = 5,
+    parameter int N_HOLD = 4,
     parameter int N_SETTLE = 1
 ) (
     input  logic clk,

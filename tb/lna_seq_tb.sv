@@ -2,8 +2,8 @@
 
 module lna_seq_tb;
 
-    localparam int N_FAST = 7;
-    localparam int N_HOLD = 2;
+    localparam int N_FAST = 5;
+    localparam int N_HOLD = 4;
     localparam int N_SETTLE = 1;
     localparam int BYPASS_END = N_FAST + N_HOLD;
     localparam int LATENCY = 1 + N_FAST + N_HOLD + N_SETTLE;

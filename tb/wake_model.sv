@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module wake_model #(
-    parameter realtime FAST_TIME = 52.0,    // bias at its fast-phase value at slow_cold
-    parameter realtime HOLD_TIME = 14.0,    // gates on their replicas after the boost is out
+    parameter realtime FAST_TIME = 38.0,    // vbp and vb23 near their fast-phase values at slow_cold
+    parameter realtime HOLD_TIME = 30.0,    // gates on their replicas after the boost is out
     parameter realtime SETTLE_TIME = 6.0,   // decay of the bypass release steps on g2, g3 and gb
     parameter realtime STEP = 0.1
 ) (

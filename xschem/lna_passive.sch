@@ -162,13 +162,13 @@ C {lab_pin.sym} 1320 1330 0 1 {name=l160 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 1280 1360 0 0 {name=l161 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 1320 1390 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1360 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 760 0 0 {name=MPWB l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 760 0 0 {name=MPWB l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 730 0 1 {name=l164 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1980 760 0 0 {name=l165 sig_type=std_logic lab=bpb}
 C {lab_pin.sym} 2020 790 0 1 {name=l166 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 2020 760 0 1 {name=l167 sig_type=std_logic lab=vdd}
 T {across Rfb} 2090 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 880 0 0 {name=MNWB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 880 0 0 {name=MNWB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 850 0 1 {name=l168 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1980 880 0 0 {name=l169 sig_type=std_logic lab=bnb}
 C {lab_pin.sym} 2020 910 0 1 {name=l170 sig_type=std_logic lab=vbb}
