@@ -440,6 +440,33 @@ Every wake row is met on the schematic, but the gain error at slow_cold and the 
 
 A vbp boost that tracks needs a sink whose gate area iref can carry, or a boost that is not switched on iref. The static offset that A leaves at slow_cold is the open part of the wake_settled row.
 
+Held feed bypass
+~~~~~~~~~~~~~~~~
+
+The feed bypass now has a sequencer output of its own (bypass), which stays high through a HOLD state after fast falls.
+It drives the bypass receivers in lna_passive (MPR1 to MNR2), while fast still drives the boost in the core and MPS8 and MNS8 through MPRB1 to MNRB2.
+With the gates held on their replicas, the boost's static offset decays with the main mirrors instead of being left on the 5 kohm feeds.
+
+The table gives the gain error after the long and the short power-down and each gate's error at ready after the long one, in mV, for each split. The figures come from the private deck (``signoff sim`` with ``--schematic`` at slow_cold), with the gate errors averaged over 20 tone periods from ready, like the wake bench's. ready was 88.75 ns in every run.
+
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+design (schematic, slow_cold)           long (dB)   short (dB)  iref  vbp    vg1    g2     g3     gb
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+F: N_FAST 7, N_HOLD 2, N_SETTLE 1       -0.75       -0.74       +0.2  +0.8   -3.2   -2.9   -6.7   -18.3
+G: N_FAST 7, N_HOLD 1, N_SETTLE 2       -0.87       -0.85       +0.2  +0.8   -3.1   -5.3   -8.1   -19.4
+H: N_FAST 5, N_HOLD 4, N_SETTLE 1       -0.79       -0.64       +0.1  +0.2   -0.7   +0.3   -1.4   -23.5
+I: N_FAST 5, N_HOLD 3, N_SETTLE 2       -1.09       -0.88       +0.1  +0.2   -0.7   -0.9   -2.1   -30.3
+J: H with MPWB 32 um and MNWB 8 um      -0.17       -0.13       +0.1  +0.2   -0.8   +0.2   -1.5   -5.0
+K: N_FAST 6, N_HOLD 3, N_SETTLE 1, J's  -0.26       -0.25       +0.1  +0.4   -1.4   -0.6   -2.9   -6.5
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+
+- F and G keep the seven cycles of boost. vb23 and vbb are still 14 and 11 mV low when fast falls and follow vbp's tail (+5.4 mV at 1 ns after fast falls, +0.9 mV at ready), so the gates cannot be settled at release.
+- H and I end the boost after five cycles, when vg1 is still 51 mV and g3 122 mV low, and give the mirrors 40 ns. Every core node is then within 1 mV at ready, but the summing node falls by 160 mV during HOLD, and through Cc4 it pulls gb about 70 mV below vbb, which the 8 um bypass cannot hold.
+- J widens the gb bypass pair four times (MPWB from 8 to 32 um, MNWB from 2 to 8 um, both at 0.13 um, four fingers instead of two). gb then follows vbb to within 3.4 mV before release, and the gain error falls to 0.17 dB. The wider pair adds junction capacitance on gb and took the settled gain at slow_cold from 19.89 to 19.79 dB in this deck.
+- K ends the boost one cycle later than J and is worse than J on every gate.
+
+J is the committed design. The gb error at ready is at the 5 mV aim at slow_cold, with no margin.
+
 Drawn core
 ----------
 

@@ -4,7 +4,7 @@ A wideband low-noise amplifier for the receiver of a UWB ranging microcontroller
 It covers 3.1 to 10.6 GHz, matches the pad to 50 ohm and drives the on-chip mixer (100 fF in parallel with 2 kohm).
 The input is a common-gate stage whose channel noise is cancelled by a common-source path, and a series-peaked common-source buffer drives the mixer.
 Every device is a 1.2 V sg13_lv MOS, and every stage is biased from one 10 uA reference through mirrors.
-A power-down sequencer (rtl/lna_seq.sv) turns the bias off between ranging chunks and wakes the LNA with a fast start, raising ready 10 clock cycles after it samples en high.
+A power-down sequencer (rtl/lna_seq.sv) turns the bias off between ranging chunks and wakes the LNA with a fast start, raising ready 11 clock cycles after it samples en high.
 
 ```
  rfin    lna_match          lna_core + lna_passive                                              lna_buffer
@@ -41,17 +41,19 @@ lna_rx (spice/lna_rx.spice) is the IP as the microcontroller sees it: the LNA wi
 | dvdd | supply | sequencer, same range |
 | vss | ground | shared |
 
-| state | on | fast | ready | next |
-|---|---|---|---|---|
-| OFF | 0 | 0 | 0 | START one cycle after en is sampled high |
-| START | 1 | 1 | 0 | SETTLE after N_FAST = 7 cycles |
-| SETTLE | 1 | 0 | 0 | ON after N_SETTLE = 2 cycles |
-| ON | 1 | 0 | 1 | stays while en is high |
+| state | on | fast | bypass | ready | next |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | START one cycle after en is sampled high |
+| START | 1 | 1 | 1 | 0 | HOLD after N_FAST = 5 cycles |
+| HOLD | 1 | 0 | 1 | 0 | SETTLE after N_HOLD = 4 cycles |
+| SETTLE | 1 | 0 | 0 | 0 | ON after N_SETTLE = 1 cycle |
+| ON | 1 | 0 | 0 | 1 | stays while en is high |
 
 en sampled low takes every state to OFF one cycle later, and rst_n low takes it there at once.
 In power-down on and fast are both low: the reference copy is cut, vbp is pulled to vdd and vg1, vb23 and vbb to vss, so every RF device and replica is off while the reference diode stays on.
-During fast, boost mirrors and switched replicas drive every bias node to its own final value, and bypass switches across the gate feeds let g2, g3 and gb follow.
-Every other bench ties on to vdd and fast to vss, the state that the sequencer holds while ready is high.
+During fast, boost mirrors and switched replicas drive every bias node near its own final value.
+While bypass is high, switches across the gate feeds let g2, g3 and gb follow their replicas (vb23 and vbb). Bypass stays high through HOLD, after the boost is switched out, so the gates settle with the main mirrors and the summing node's step is absorbed before the feeds are left on their own.
+Every other bench ties on to vdd and fast and bypass to vss, the state that the sequencer holds while ready is high.
 
 The wake bench (benches/wake.sp) ramps the supplies, releases rst_n, holds en low for about 700 ns, wakes the LNA, drops en for a short power-down of 80 ns and wakes it again.
 It reads the 6.5 GHz gain over the 10 ns after each ready against the gain at the end of the run.
