@@ -465,7 +465,18 @@ K: N_FAST 6, N_HOLD 3, N_SETTLE 1, J's  -0.26       -0.25       +0.1  +0.4   -1.
 - J widens the gb bypass pair four times (MPWB from 8 to 32 um, MNWB from 2 to 8 um, both at 0.13 um, four fingers instead of two). gb then follows vbb to within 3.4 mV before release, and the gain error falls to 0.17 dB. The wider pair adds junction capacitance on gb and took the settled gain at slow_cold from 19.89 to 19.79 dB in this deck.
 - K ends the boost one cycle later than J and is worse than J on every gate.
 
-J is the committed design. The gb error at ready is at the 5 mV aim at slow_cold, with no margin.
+J is the committed design, with ready 11 cycles after the sampling edge.
+The sped-up wake deck, with the tone windows moved for the eleventh cycle, read as follows (``signoff sim`` with ``--schematic``, errors after the long power-down in mV, the short one within 0.7 mV of it).
+
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+corner             ready (ns)  gain error (dB)  iref  vbp    vg1    g2    g3     gb
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+tt                 88.52       0.081            +0.2  -0.3   +0.7   +2.2  +1.6   +0.6
+slow_cold          88.75       0.163            +0.1  +0.2   -0.8   +0.2  -1.5   -5.1
+slow_hot_high_res  88.74       0.015            +0.4  -0.1   +0.0   +1.3  +0.0   -1.6
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+
+The gain error is within 0.5 dB at these corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
 
 Drawn core
 ----------
