@@ -478,6 +478,19 @@ slow_hot_high_res  88.74       0.015            +0.4  -0.1   +0.0   +1.3  +0.0  
 
 The gain error is within 0.5 dB at these corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
 
+The bypass line is low in the on state, but the wider gb pair loads gb with its junctions.
+The ac and noise benches (``signoff sim`` with ``--schematic``) read as follows with the 8 um and the 32 um pair.
+
+=================  ==============================  ======================  ===========================
+corner             gain at 6.5 GHz (dB)            highest S11 (dB)        highest noise figure (dB)
+=================  ==============================  ======================  ===========================
+tt                 21.60 to 21.50                  -10.00 to -9.76         4.114 to 4.114
+slow_hot_high_res  20.00 to 19.89                  -10.93 to -10.64        4.957 to 4.957
+fast_cold_low_res  22.85 to 22.75                  -8.49 to -8.33          3.287 to 3.288
+=================  ==============================  ======================  ===========================
+
+The lowest gain fell by 0.10 to 0.11 dB at each corner. With the core extracted S11 at fast_cold_low_res was -7.81 dB with the 8 um pair, so the wider pair leaves less than 0.2 dB to the review's -7.5 dB there. That has not been run extracted.
+
 Drawn core
 ----------
 
