@@ -474,6 +474,7 @@ corner             ready (ns)  gain error (dB)  iref  vbp    vg1    g2    g3    
 tt                 88.52       0.081            +0.2  -0.3   +0.7   +2.2  +1.6   +0.6
 slow_cold          88.75       0.163            +0.1  +0.2   -0.8   +0.2  -1.5   -5.1
 slow_hot_high_res  88.74       0.015            +0.4  -0.1   +0.0   +1.3  +0.0   -1.6
+fast_cold_low_res  88.39       0.034            +0.1  -0.0   +0.1   +1.6  +0.5   -0.3
 =================  ==========  ===============  ====  =====  =====  ====  =====  =====
 
 The gain error is within 0.5 dB at these corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
