@@ -466,18 +466,19 @@ K: N_FAST 6, N_HOLD 3, N_SETTLE 1, J's  -0.26       -0.25       +0.1  +0.4   -1.
 - K ends the boost one cycle later than J and is worse than J on every gate.
 
 J is the committed design, with ready 11 cycles after the sampling edge.
-The sped-up wake deck, with the tone windows moved for the eleventh cycle, read as follows (``signoff sim`` with ``--schematic``, errors after the long power-down in mV, the short one within 0.7 mV of it).
+The sped-up wake deck (power-down operating point, short tone windows), with wake_cycles set to 11, read as follows (``signoff sim`` with ``--schematic``, errors after the long power-down in mV, the short one within 0.7 mV of it).
 
 =================  ==========  ===============  ====  =====  =====  ====  =====  =====
 corner             ready (ns)  gain error (dB)  iref  vbp    vg1    g2    g3     gb
 =================  ==========  ===============  ====  =====  =====  ====  =====  =====
 tt                 88.52       0.081            +0.2  -0.3   +0.7   +2.2  +1.6   +0.6
 slow_cold          88.75       0.163            +0.1  +0.2   -0.8   +0.2  -1.5   -5.1
+fast_cold          88.39       0.096            +0.1  -0.2   +0.9   +2.4  +2.4   +0.5
 slow_hot_high_res  88.74       0.015            +0.4  -0.1   +0.0   +1.3  +0.0   -1.6
 fast_cold_low_res  88.39       0.034            +0.1  -0.0   +0.1   +1.6  +0.5   -0.3
 =================  ==========  ===============  ====  =====  =====  ====  =====  =====
 
-The gain error is within 0.5 dB at these corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
+The gain error is within 0.5 dB at all five corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
 
 The bypass line is low in the on state, but the wider gb pair loads gb with its junctions.
 The ac and noise benches (``signoff sim`` with ``--schematic``) read as follows with the 8 um and the 32 um pair.
