@@ -440,6 +440,59 @@ Every wake row is met on the schematic, but the gain error at slow_cold and the 
 
 A vbp boost that tracks needs a sink whose gate area iref can carry, or a boost that is not switched on iref. The static offset that A leaves at slow_cold is the open part of the wake_settled row.
 
+Held feed bypass
+~~~~~~~~~~~~~~~~
+
+The feed bypass now has a sequencer output of its own (bypass), which stays high through a HOLD state after fast falls.
+It drives the bypass receivers in lna_passive (MPR1 to MNR2), while fast still drives the boost in the core and MPS8 and MNS8 through MPRB1 to MNRB2.
+With the gates held on their replicas, the boost's static offset decays with the main mirrors instead of being left on the 5 kohm feeds.
+
+The table gives the gain error after the long and the short power-down and each gate's error at ready after the long one, in mV, for each split. The figures come from the private deck (``signoff sim`` with ``--schematic`` at slow_cold), with the gate errors averaged over 20 tone periods from ready, like the wake bench's. ready was 88.75 ns in every run.
+
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+design (schematic, slow_cold)           long (dB)   short (dB)  iref  vbp    vg1    g2     g3     gb
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+F: N_FAST 7, N_HOLD 2, N_SETTLE 1       -0.75       -0.74       +0.2  +0.8   -3.2   -2.9   -6.7   -18.3
+G: N_FAST 7, N_HOLD 1, N_SETTLE 2       -0.87       -0.85       +0.2  +0.8   -3.1   -5.3   -8.1   -19.4
+H: N_FAST 5, N_HOLD 4, N_SETTLE 1       -0.79       -0.64       +0.1  +0.2   -0.7   +0.3   -1.4   -23.5
+I: N_FAST 5, N_HOLD 3, N_SETTLE 2       -1.09       -0.88       +0.1  +0.2   -0.7   -0.9   -2.1   -30.3
+J: H with MPWB 32 um and MNWB 8 um      -0.17       -0.13       +0.1  +0.2   -0.8   +0.2   -1.5   -5.0
+K: N_FAST 6, N_HOLD 3, N_SETTLE 1, J's  -0.26       -0.25       +0.1  +0.4   -1.4   -0.6   -2.9   -6.5
+======================================  ==========  ==========  ====  =====  =====  =====  =====  ======
+
+- F and G keep the seven cycles of boost. vb23 and vbb are still 14 and 11 mV low when fast falls and follow vbp's tail (+5.4 mV at 1 ns after fast falls, +0.9 mV at ready), so the gates cannot be settled at release.
+- H and I end the boost after five cycles, when vg1 is still 51 mV and g3 122 mV low, and give the mirrors 40 ns. Every core node is then within 1 mV at ready, but the summing node falls by 160 mV during HOLD, and through Cc4 it pulls gb about 70 mV below vbb, which the 8 um bypass cannot hold.
+- J widens the gb bypass pair four times (MPWB from 8 to 32 um, MNWB from 2 to 8 um, both at 0.13 um, four fingers instead of two). gb then follows vbb to within 3.4 mV before release, and the gain error falls to 0.17 dB. The wider pair adds junction capacitance on gb and took the settled gain at slow_cold from 19.89 to 19.79 dB in this deck.
+- K ends the boost one cycle later than J and is worse than J on every gate.
+
+J is the committed design, with ready 11 cycles after the sampling edge.
+The sped-up wake deck (power-down operating point, short tone windows), with wake_cycles set to 11, read as follows (``signoff sim`` with ``--schematic``, errors after the long power-down in mV, the short one within 0.7 mV of it).
+
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+corner             ready (ns)  gain error (dB)  iref  vbp    vg1    g2    g3     gb
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+tt                 88.52       0.081            +0.2  -0.3   +0.7   +2.2  +1.6   +0.6
+slow_cold          88.75       0.163            +0.1  +0.2   -0.8   +0.2  -1.5   -5.1
+fast_cold          88.39       0.096            +0.1  -0.2   +0.9   +2.4  +2.4   +0.5
+slow_hot_high_res  88.74       0.015            +0.4  -0.1   +0.0   +1.3  +0.0   -1.6
+fast_cold_low_res  88.39       0.034            +0.1  -0.0   +0.1   +1.6  +0.5   -0.3
+=================  ==========  ===============  ====  =====  =====  ====  =====  =====
+
+The gain error is within 0.5 dB at all five corners, and every gate but gb at slow_cold is within 5 mV at ready. gb at slow_cold misses the 5 mV aim by 0.06 mV.
+
+The bypass line is low in the on state, but the wider gb pair loads gb with its junctions.
+The ac and noise benches (``signoff sim`` with ``--schematic``) read as follows with the 8 um and the 32 um pair.
+
+=================  ==============================  ======================  ===========================
+corner             gain at 6.5 GHz (dB)            highest S11 (dB)        highest noise figure (dB)
+=================  ==============================  ======================  ===========================
+tt                 21.60 to 21.50                  -10.00 to -9.76         4.114 to 4.114
+slow_hot_high_res  20.00 to 19.89                  -10.93 to -10.64        4.957 to 4.957
+fast_cold_low_res  22.85 to 22.75                  -8.49 to -8.33          3.287 to 3.288
+=================  ==============================  ======================  ===========================
+
+The lowest gain fell by 0.10 to 0.11 dB at each corner. With the core extracted S11 at fast_cold_low_res was -7.81 dB with the 8 um pair, so the wider pair leaves less than 0.2 dB to the review's -7.5 dB there. That has not been run extracted.
+
 Drawn core
 ----------
 
