@@ -228,3 +228,49 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
      - minor
      - The wake bench feeds the reference and its 1 Mohm from their own source.
      - The pd_current row.
+
+Review of the later mode as built
+---------------------------------
+
+The power-down, the fast start and the sequencer were reviewed again as built, on a clean clone, with runs of the ac and wake benches at an added corner.
+The corner where S11 is highest (ff, 1.32 V, -40 C, bcs passives) became the locked corner fast_cold_low_res in place of the bcs slow, hot corner, and both mismatch rows moved to slow_hot_high_res.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The wake bench ran 32 to 53 minutes of CPU at four corners and over its 60-minute limit at slow_cold on the extracted core, so ``signoff run`` failed after 69 minutes of CI. Each nanosecond of tone cost as much as 15 ns without it, and the bench simulated 700 ns of power-down after a supply ramp.
+     - serious
+     - @V1_FIX@
+     - @V1_TEST@
+   * - V2
+     - S11 read -6.66 dB at ff, 1.32 V, -40 C with bcs passives, core extracted. The bypass switches cost about 0.27 dB, gb's fast-start devices in the core schematic 0.24 dB, and gb's 34.5 fF of wiring into the drawn core 0.54 dB.
+     - serious
+     - MRF3, MNS8 and MPS8 moved from the core into lna_passive beside the gb bypass, so gb no longer enters the core (the core exports gb_boost), and the T was retuned (Lsh 2.5 nH, L2 0.05 nH, Lg2 0.08 nH).
+     - @V2_TEST@
+   * - V3
+     - At slow_cold the gain from ready was 3.31 dB low (core extracted), with gb 64 mV low at ready. With fast held high every node settles away from its final value, because the boost devices do not track the mirrors, and after fast the summing node's step reaches gb through Cc4 while the bypass is already open.
+     - serious
+     - @V3_FIX@
+     - @V3_TEST@
+   * - V4
+     - At tt and fast_cold gb was 11 to 12 mV high at ready and the gain 0.33 to 0.36 dB high.
+     - minor
+     - Covered by the fix of V3.
+     - @V4_TEST@
+   * - V5
+     - The README said that the bias figures were not re-read with the power-down, and doc/crossings.rst predated it.
+     - minor
+     - The README's bias table is read from the tone bench at every corner, and ``make crossings`` now runs through ``signoff sim`` on scripts/crossings.toml.
+     - doc/crossings.rst, regenerated.
+   * - V6
+     - The sequencer draws about 8 uA from dvdd in power-down (its free-running reset synchroniser, en flop and clock gate), and no document stated it.
+     - minor
+     - Stated in the README and the datasheet, from the wake bench's seq_off_current_ua.
+     - The wake bench prints seq_off_current_ua at every corner.
