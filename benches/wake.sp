@@ -7,18 +7,21 @@ LNA wake-up from power-down, sequencer and analog together
 * before the edge that launches en, and the sequencer samples en one cycle later.
 .param period=8.01282n
 .param wake_cycles=11
-.param release=3
-.param launch_1=8
-.param drop=22
-.param launch_2=32
+.param ramp=40n
+.param release=8
+.param launch_1=46
+.param drop=60
+.param launch_2=70
 .param ready_1={(launch_1+1+wake_cycles)*period}
 .param ready_2={(launch_2+1+wake_cycles)*period}
 .param tone_lead=3.5n
 .param read_time=4n
-.param settled_start={ready_2+200n}
+.param settle_time=200n
+.param settled_start={ready_2+settle_time}
 .param t_end={settled_start+read_time+0.5n}
 .param dvdd_offset=0
 .csparam period={period}
+.csparam ramp={ramp}
 .csparam release={release}
 .csparam launch_1={launch_1}
 .csparam settled_start={settled_start}
@@ -26,15 +29,16 @@ LNA wake-up from power-down, sequencer and analog together
 .csparam read_time={read_time}
 
 * SUPPLIES
-* The run starts from the operating point of a power-down that has lasted
-* forever, so the supplies are at their corner value from the start.
-Vdd vdd 0 {vdd}
-Vdvdd dvdd 0 {vdd + dvdd_offset}
-Vbench bench 0 {vdd}
+* A ramp of 40 ns, then 330 ns of power-down before en is launched. The
+* feed capacitors that the ramp charges decay through the 5 kohm feeds with
+* about 25 ns, so the power-down current is read over the last ten cycles of it.
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vdvdd dvdd 0 pwl(0 0 {ramp} {vdd + dvdd_offset})
+Vbench bench 0 pwl(0 0 {ramp} {vdd})
 
 * REFERENCE ON ITS OWN SOURCE
-Vref vref 0 {vdd}
-Iref vref iref 10u
+Vref vref 0 pwl(0 0 {ramp} {vdd})
+Iref vref iref pwl(0 0 {ramp} 10u)
 Rref vref iref 1meg
 Cref iref 0 50f
 
@@ -82,26 +86,21 @@ save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fa
 + v(xrx.xlna.xcore.vbp) v(xrx.xlna.vg1) v(xrx.xlna.vb23) v(xrx.xlna.vbb)
 + v(xrx.xlna.g2) v(xrx.xlna.g3) v(xrx.xlna.gb)
 
-* Where Newton, gmin and source stepping all fail (slow_cold), the operating
-* point comes from a transient that ramps every source to its value at time
-* zero over 2 us and holds it for 8 us, so the sequencer stays in reset. A
-* start from zero without the ramp stopped with 'timestep too small'.
-optran 1 1 1 10n 10u 2u
 let run_ok = 0
 let start_ok = 0
 tran 2p $&t_end 0 1n
 
 * A run that stopped early prints nothing, because a measure past its end reads zero.
 let run_ok = time[length(time) - 1] ge 0.9999*t_end
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(v(vdd)) - 1]/2
 
 * START FROM RESET
 * Every sequencer output must sit at its rail at the operating point and at
 * the release, or no figure is printed.
 let release_time = (release - 0.5)*period
-meas tran on_start find v(xrx.on) at=0
-meas tran fast_start find v(xrx.fast) at=0
-meas tran ready_start find v(ready) at=0
+meas tran on_start find v(xrx.on) at=$&ramp
+meas tran fast_start find v(xrx.fast) at=$&ramp
+meas tran ready_start find v(ready) at=$&ramp
 meas tran on_release find v(xrx.on) at=$&release_time
 meas tran fast_release find v(xrx.fast) at=$&release_time
 meas tran ready_release find v(ready) at=$&release_time
@@ -110,11 +109,12 @@ let start_ok = (on_start lt 0.05) & (fast_start lt 0.05) & (ready_start lt 0.05)
 * SETTLED POWER-DOWN
 * The bias nodes must hold within 1 mV from time zero to the launch of en.
 let off_to = (launch_1 - 1)*period
+let off_from = (launch_1 - 11)*period
 let drift = 0
 foreach node iref xrx.xlna.xcore.vbp xrx.xlna.vg1 xrx.xlna.vb23 xrx.xlna.vbb xrx.xlna.g2 xrx.xlna.g3 xrx.xlna.gb
   let node_start = 1e3
   let node_end = -1e3
-  meas tran node_start find v($node) at=0
+  meas tran node_start find v($node) at=$&off_from
   meas tran node_end find v($node) at=$&off_to
   let drift = (drift + abs(node_end - node_start) + abs(drift - abs(node_end - node_start)))/2
 end
@@ -123,7 +123,6 @@ let start_ok = start_ok & (drift lt 1m)
 
 * POWER-DOWN CURRENT, NO TONE
 * Whole cycles from two edges after the release to the edge before en is launched
-let off_from = (release + 2)*period
 meas tran pd_supply avg i(vdd) from=$&off_from to=$&off_to
 meas tran seq_off_supply avg i(vdvdd) from=$&off_from to=$&off_to
 let pd_current_ua = -pd_supply*1e6

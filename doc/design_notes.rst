@@ -857,8 +857,19 @@ gear at 1e-4, tone from 5 ns before ready          543      80.491    21.705    
 - A step limit of 1 ns outside the tone moved no figure by more than 0.001 dB on the schematic. With the core extracted the first full run at tt stopped with 'timestep too small' at 121 ns, in power-down, so this lever is not settled.
 - A settled window 150 ns after the second ready, against 360 ns, read 0.007 dB more gain, and gb was still moving by 0.5 mV between the two. That makes the gain error smaller, so the window stays at 360 ns.
 
-At slow_cold the power-down's operating point does not converge by Newton, gmin or source stepping, on the schematic core. ngspice then takes a transient operating point, which from zero stopped with 'timestep too small'. With the sources ramped over 2 us and held for 8 us it converged in 33 s of CPU, with on, fast and ready low.
-The bench prints nothing when the sequencer's outputs are not at their rail at the start, when a bias node moves by more than 1 mV before en is launched, or when the run stops before its end.
+The operating point of the power-down did not hold up on the extracted core:
+
+- At slow_cold on the schematic it does not converge by Newton, gmin or source stepping. ngspice then takes a transient operating point, which from zero stopped with 'timestep too small'. With the sources ramped over 2 us and held for 8 us it converged in 33 s of CPU, with on, fast and ready low.
+- At tt with the core extracted it converged by source stepping, and the whole bench (tone windows of 4 ns read after 3.5 ns of lead, settled window 200 ns after the second ready) ran in 10.9 minutes of CPU with a gain error of 0.140 dB, against 0.132 dB with 10 ns read windows (16.2 minutes).
+- At slow_cold with the core extracted gmin stepping converged to a state that stopped the transient with 'timestep too small' at 28 ns (trouble with vdvdd), and at 44 ns with dvdd fed through 1 ohm and 10 pF (trouble with vdd).
+- A transient operating point forced at every corner (``optran 0 0 0 10n 4u 1u``) left iref at 0.34 V against 0.62 V, still drifting, so the bench's own check refused to print.
+
+The bench now starts from a supply ramp of 40 ns again, as the tone and pulse benches do, and launches en after 330 ns of power-down.
+The feed capacitors that the ramp charges decay through the 5 kohm feeds with about 25 ns, so the power-down current and the 1 mV hold check are read over the last ten cycles before en is launched.
+That window still holds a little of the tail, so pd_current reads a little higher than at the operating point, which is the safe side for its row.
+Each gain is read over 26 whole tone periods (4 ns) from ready, against 65 periods (10 ns) before. A shorter window lies closer to ready, where the gain is least settled, so it can only make the case harder.
+The step limit outside the tone is 1 ns.
+The settled window lies 200 ns after the second ready. With the held bypass, a window 400 ns after it read the same gain error at slow_cold to 0.0001 dB and gb to 0.005 mV (``signoff sim signoff/lna.toml wake --corner slow_cold --schematic --at settle_time=200n,400n``).
 
 Bench and tool faults
 ---------------------

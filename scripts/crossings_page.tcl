@@ -38,6 +38,10 @@ foreach line $lines {
             set figure($bench,$corner,$name) $value
         }
     } elseif {[string match "row *" $line] || [string match "Not a sign-off*" $line]} {
+        if {[string match "*not measured*" $line] || [string match "*gave no value*" $line]} {
+            puts stderr "crossings_page: a bench did not run: $line"
+            exit 1
+        }
         lappend verdicts $line
     }
 }
