@@ -14,7 +14,7 @@ LNA wake-up from power-down, sequencer and analog together
 .param launch_2=70
 .param ready_1={(launch_1+1+wake_cycles)*period}
 .param ready_2={(launch_2+1+wake_cycles)*period}
-.param tone_lead=3.5n
+.param tone_lead=4.5n
 .param read_time=4n
 .param settle_time=200n
 .param settled_start={ready_2+settle_time}
@@ -82,7 +82,7 @@ Rmix out 0 2k
 
 .control
 set num_threads=1
-save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fast) i(vdd) i(vdvdd)
+save v(out) v(tone_gate) v(en) v(clk) v(ready) v(vdd) v(iref) v(xrx.on) v(xrx.fast) v(xrx.bypass) i(vdd) i(vdvdd)
 + v(xrx.xlna.xcore.vbp) v(xrx.xlna.vg1) v(xrx.xlna.vb23) v(xrx.xlna.vbb)
 + v(xrx.xlna.g2) v(xrx.xlna.g3) v(xrx.xlna.gb)
 
@@ -231,7 +231,7 @@ else
 end
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(xrx.on) v(xrx.fast) v(ready) v(out)
+wrdata wake.dat v(en) v(xrx.on) v(xrx.fast) v(xrx.bypass) v(ready) v(out)
 
 linearize v(out)
 let step = time[1] - time[0]

@@ -13,7 +13,7 @@ from wrdata import read_table, real_column  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "lna" / "spec" / "wake" / "tt" / "wake.dat"
 OUTPUT = ROOT / "doc" / "wake.png"
-LINES = [("v(en)", "en"), ("v(xrx.on)", "on"), ("v(xrx.fast)", "fast"), ("v(ready)", "ready")]
+LINES = [("v(en)", "en"), ("v(xrx.on)", "on"), ("v(xrx.fast)", "fast"), ("v(xrx.bypass)", "bypass"), ("v(ready)", "ready")]
 BIN = 0.5e-9
 
 

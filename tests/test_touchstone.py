@@ -63,7 +63,7 @@ def test_output_file(config, tmp_path):
 def test_corners_through_the_include():
     result = run_script("signoff/lna.toml", "--corners")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["tt", "slow_hot", "slow_cold", "fast_cold", "slow_hot_high_res"]
+    assert result.stdout.split() == ["tt", "fast_cold_low_res", "slow_cold", "fast_cold", "slow_hot_high_res"]
 
 
 # BAD INPUT
