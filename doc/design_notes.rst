@@ -491,7 +491,21 @@ slow_hot_high_res  20.00 to 19.89                  -10.93 to -10.64        4.957
 fast_cold_low_res  22.85 to 22.75                  -8.49 to -8.33          3.287 to 3.288
 =================  ==============================  ======================  ===========================
 
-The lowest gain fell by 0.10 to 0.11 dB at each corner. With the core extracted S11 at fast_cold_low_res was -7.81 dB with the 8 um pair, so the wider pair leaves less than 0.2 dB to the review's -7.5 dB there. That has not been run extracted.
+The lowest gain fell by 0.10 to 0.11 dB at each corner. With the core extracted S11 at fast_cold_low_res moved from -7.81 dB with the 8 um pair to -7.61 dB with the 32 um pair (``signoff sim signoff/lna.toml ac --samples 0``).
+
+With the core extracted the wake bench as committed (40 ns supply ramp, 330 ns of power-down, gain read over 26 tone periods from ready) reads as follows (``signoff sim signoff/lna.toml wake --samples 0``, errors in mV after the long power-down, the short one within 0.6 mV of it).
+
+=================  ==========  ===============  =====  =====  =====  =====  =====  =====
+corner             ready (ns)  gain error (dB)  iref   vbp    vg1    g2     g3     gb
+=================  ==========  ===============  =====  =====  =====  =====  =====  =====
+tt                 88.52       0.061            -0.0   +0.4   -1.1   +0.3   -1.1   -1.7
+fast_cold_low_res  88.39       0.141            -0.0   +0.5   -1.6   -0.4   -2.3   -3.1
+slow_cold          88.75       0.359            +0.1   +0.5   -2.0   -1.3   -3.7   -8.0
+fast_cold          88.39       0.079            +0.0   +0.3   -1.0   +0.3   -1.3   -2.2
+slow_hot_high_res  88.74       0.107            +0.1   +0.5   -1.4   -0.1   -1.7   -2.9
+=================  ==========  ===============  =====  =====  =====  =====  =====  =====
+
+Every gain error is within 0.5 dB. gb at slow_cold is 8.0 mV low at ready, against 5.1 mV on the schematic, and misses the 5 mV aim that the gates were designed to. A still wider gb pair should take it back, but widening the pair from 8 to 32 um already cost 0.2 dB of S11 at fast_cold_low_res, where 0.11 dB is now left to -7.5 dB, so it was not tried.
 
 Drawn core
 ----------
