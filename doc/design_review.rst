@@ -156,7 +156,7 @@ The first cut was reviewed there with ``signoff run`` and a one-point .noise bre
      - MN6 sat 95 mV into triode at slow_hot, MP7 had 30 mV over VDSAT, and MP3 was 18 mV into triode at ff, 1.08 V, 85 C with wcs passives.
      - serious
      - Plain PMOS mirrors of 1 um length in place of the cascodes, since two PMOS devices can't share the 0.375 V left over the replica gates at 1.08 V with 50 mV each.
-     - The tone bench prints vds - vdsat of every mirror and RF device and their minimum (margin_min_mv), at least 167 mV at the five corners. ``make crossings`` judges it against 50 mV, and its smallest value is 75 mV on MN2 at ff, 1.08 V, 85 C.
+     - The tone bench prints vds - vdsat of every mirror and RF device and their minimum (margin_min_mv), at least 167 mV at the five corners. ``make crossings`` prints it at every crossing, and its smallest value there is 124 mV at ff, 1.08 V, 85 C.
 
 Review of the later mode
 ------------------------
@@ -247,23 +247,23 @@ The corner where S11 is highest (ff, 1.32 V, -40 C, bcs passives) became the loc
    * - V1
      - The wake bench ran 32 to 53 minutes of CPU at four corners and over its 60-minute limit at slow_cold on the extracted core, so ``signoff run`` failed after 69 minutes of CI. Each nanosecond of tone cost as much as 15 ns without it, and the bench simulated 700 ns of power-down after a supply ramp.
      - serious
-     - @V1_FIX@
-     - @V1_TEST@
+     - The bench starts from a 40 ns supply ramp with 330 ns of power-down, reads each gain over 26 tone periods after 4.5 ns of tone lead, settles 200 ns after the second ready, and steps at most 1 ns outside the tone. The bias PMOS are drawn with 12 to 13 um fingers (572 MOS in the extracted core, was 661). A start from the power-down's operating point was tried and stopped with 'timestep too small' at slow_cold on the extracted core (design notes, wake bench run time).
+     - The wake bench took 10.0 to 14.5 minutes of CPU a corner with the core extracted (``signoff sim``, slowest at slow_cold), and has 45 minutes. The clean-clone CI time is given with each landing.
    * - V2
      - S11 read -6.66 dB at ff, 1.32 V, -40 C with bcs passives, core extracted. The bypass switches cost about 0.27 dB, gb's fast-start devices in the core schematic 0.24 dB, and gb's 34.5 fF of wiring into the drawn core 0.54 dB.
      - serious
      - MRF3, MNS8 and MPS8 moved from the core into lna_passive beside the gb bypass, so gb no longer enters the core (the core exports gb_boost), and the T was retuned (Lsh 2.5 nH, L2 0.05 nH, Lg2 0.08 nH).
-     - @V2_TEST@
+     - S11 with the core extracted is at most -7.61 dB at the locked corners (fast_cold_low_res) and -8.48 dB at the crossings (doc/crossings.rst).
    * - V3
      - At slow_cold the gain from ready was 3.31 dB low (core extracted), with gb 64 mV low at ready. With fast held high every node settles away from its final value, because the boost devices do not track the mirrors, and after fast the summing node's step reaches gb through Cc4 while the bypass is already open.
      - serious
-     - @V3_FIX@
-     - @V3_TEST@
+     - A sequencer output of its own (bypass) holds the feed bypass closed for four cycles after the five cycles of boost, so the gates follow their replicas while the boost's offset decays with the main mirrors, and the gb bypass pair is four times wider (MPWB 32 um, MNWB 8 um). ready rises 11 cycles after the sampling edge. Boosts that track the mirrors were tried and put too much gate on iref or vbp (design notes, wake-up at the slow, cold corner).
+     - The wake_settled row at every corner: at most 0.36 dB (slow_cold), with every gate within 3.7 mV at ready but gb at slow_cold, 8.0 mV low, which misses the 5 mV aim. The logic bench checks the new state table.
    * - V4
      - At tt and fast_cold gb was 11 to 12 mV high at ready and the gain 0.33 to 0.36 dB high.
      - minor
      - Covered by the fix of V3.
-     - @V4_TEST@
+     - The wake bench at tt and fast_cold: 0.061 and 0.079 dB, gb 1.7 and 2.2 mV low.
    * - V5
      - The README said that the bias figures were not re-read with the power-down, and doc/crossings.rst predated it.
      - minor

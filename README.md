@@ -61,9 +61,15 @@ The wake bench (benches/wake.sp) ramps the supplies in 40 ns, releases rst_n, ho
 It reads the 6.5 GHz gain over 26 tone periods (4 ns) from each ready against the gain 200 ns after the second ready, and each bias node over 20 tone periods from ready against the same settled window.
 The power-down currents are read over the ten cycles before en is launched, where the tail of the ramp still adds a little, so they read slightly high.
 
-@WAKE_TABLE@
+| corner | en sampled to ready (ns) | gain from ready (dB) | gain error, long / short power-down (dB) | largest gate error at ready (mV) | vdd current in power-down (uA) | dvdd current in power-down (uA) |
+|---|---|---|---|---|---|---|
+| tt | 88.52 | 19.91 | 0.061 / 0.061 | -1.7 (gb, short) | 0.047 | 8.40 |
+| fast_cold_low_res | 88.39 | 21.16 | 0.141 / 0.141 | -3.1 (gb, long) | 0.019 | 9.61 |
+| slow_cold | 88.75 | 19.38 | 0.360 / 0.332 | -8.0 (gb, long) | 0.011 | 7.45 |
+| fast_cold | 88.39 | 21.51 | 0.079 / 0.078 | -2.2 (gb, long) | 0.049 | 9.62 |
+| slow_hot_high_res | 88.74 | 18.18 | 0.105 / 0.107 | -3.0 (gb, short) | 0.080 | 7.42 |
 
-The figures come from @WAKE_RUN@ with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA, and every row is met at every corner.
+The figures come from `signoff run signoff/lna.toml` on a clean clone of commit 7e4138f with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA, and every row is met at every corner.
 At slow_cold gb is still 8.0 mV low at ready (7.4 mV after the short power-down), which costs most of that corner's 0.36 dB. Every other node is within 3.7 mV at every corner.
 The wake bench takes 10 to 15 minutes of CPU a corner with the core extracted (about 14.5 at slow_cold), against 32 to 64 minutes before it started from a short ramp and read shorter tone windows (design notes, wake bench run time).
 
@@ -80,10 +86,51 @@ Every extracted figure below comes from `signoff run signoff/lna.toml`, with the
 The corners are those of the specification's limits: tt (1.2 V, 27 C), fast_cold_low_res (ff, 1.32 V, -40 C, low-resistance, low-capacitance passives), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C, high-resistance passives) and slow_hot_high_res (ss, 1.08 V, 85 C, high-resistance resistors).
 fast_cold_low_res, where S11 is highest, took the place of the slow, hot corner with low-resistance passives, which is now one of the crossings.
 
-The table gives each row before this release (commit e94ce10 with the new corner set, core extracted) and now (@RESULTS_RUN@, core extracted).
+The table gives each row before this release (commit e94ce10 with the new corner set, core extracted) and now (`signoff run signoff/lna.toml` on a clean clone of commit 7e4138f, core extracted).
 "not run" marks a figure that was not read before at that corner.
 
-@RESULTS_TABLE@
+| row | limit | run | tt | fast_cold_low_res | slow_cold | fast_cold | slow_hot_high_res |
+|---|---|---|---|---|---|---|---|
+| gain, lowest in band (dB) | at least 10 | before | 18.14 | 19.36 | 17.69 | 19.37 | 16.42 |
+| | | now | 18.28 | 19.57 | 17.85 | 19.54 | 16.54 |
+| S11, highest in band (dB) | at most -7 | before | -7.80 | -6.66 | -7.60 | -7.23 | -8.37 |
+| | | now | -8.82 | -7.61 | -8.64 | -8.15 | -9.47 |
+| noise figure, highest in band (dB) | at most 5.5 | before | 4.18 | 3.27 | 3.56 | 3.35 | 5.07 |
+| | | now | 4.19 | 3.34 | 3.57 | 3.36 | 5.08 |
+| noise figure, ten mismatch samples (dB) | at most 5.5 | before |  |  |  |  | 5.04 to 5.15 |
+| | | now |  |  |  |  | 5.02 to 5.21 |
+| gain, ten mismatch samples (dB) | at least 10 | before |  |  |  |  | not run |
+| | | now |  |  |  |  | 16.14 to 16.71 |
+| input IP3, 7.4 and 7.8 GHz (dBm, model) | at least -10 | before | -6.36 | not run | -7.96 | -7.93 | -6.13 |
+| | | now | -6.34 | -6.82 | -8.03 | -8.02 | -6.15 |
+| model gain error at 6.5 GHz (dB) | at most 1 | before | 0.05 | not run | 0.09 | 0.14 | 0.04 |
+| | | now | 0.06 | 0.05 | 0.03 | 0.07 | 0.02 |
+| Rollett k, lowest 0.1 to 30 GHz | above 1 | before | 2.80 | 2.62 | 2.74 | 2.40 | 3.12 |
+| | | now | 2.76 | 2.59 | 2.71 | 2.38 | 3.06 |
+| \|delta\|, highest 0.1 to 30 GHz | below 1 | before | 0.737 | 0.726 | 0.723 | 0.755 | 0.721 |
+| | | now | 0.769 | 0.772 | 0.770 | 0.768 | 0.769 |
+| power (mW) | at most 18 at tt | before | 16.4 |  |  |  |  |
+| | | now | 16.5 |  |  |  |  |
+| tone gain from a supply ramp (dB) | at least 10 | before | 19.9 | not run | 19.7 | 21.5 | 18.2 |
+| | | now | 20.0 | 21.3 | 19.7 | 21.6 | 18.3 |
+| UWB pulse gain from a supply ramp (dB) | at least 10 at tt | before | 20.1 |  |  |  |  |
+| | | now | 20.2 |  |  |  |  |
+| en sampled to ready (ns) | at most 100 | before | 80.49 | not run | 80.72 | 80.37 | 80.70 |
+| | | now | 88.52 | 88.39 | 88.75 | 88.39 | 88.74 |
+| gain from ready (dB) | at least 10 | before | 20.21 | not run | 16.37 | 21.86 | 18.21 |
+| | | now | 19.91 | 21.16 | 19.38 | 21.51 | 18.18 |
+| gain from ready against settled (dB) | at most 1 | before | 0.33 | not run | 3.31 | 0.36 | 0.011 |
+| | | now | 0.061 | 0.141 | 0.360 | 0.079 | 0.107 |
+| vdd current in power-down (uA) | at most 1 | before | 0.029 | not run | 0.003 | 0.018 | 0.058 |
+| | | now | 0.047 | 0.019 | 0.011 | 0.049 | 0.080 |
+| noise figure at tt, stretch (dB) | at most 4 | before | 4.18 |  |  |  |  |
+| | | now | 4.19 |  |  |  |  |
+| input IP3 across the band, stretch (dBm, model) | at least -8 | before | not run | not run | not run | not run | not run |
+| | | now | -8.86 | -8.89 | -10.30 | -10.47 | -8.51 |
+| sequencer bench failures | 0 | before | 0 |  |  |  |  |
+| | | now | 0 |  |  |  |  |
+| sequencer outputs unknown after reset | 0 | before | 0 |  |  |  |  |
+| | | now | 0 |  |  |  |  |
 
 The model rows come from the Verilog-A model (model/lna.va), which the model bench (measure/model.py) fits at each corner to the extracted core's and the buffer's DC transfers and to the whole LNA's AC response and noise, and then runs.
 At tt the same bench runs a transistor two-tone of the whole circuit at 7.4 and 7.8 GHz, and the bench fails if the model ever reads more than 1 dB above it.
@@ -98,10 +145,16 @@ The core is 103.6 by 133.7 um (13852 um^2) and carries 1642 fF of extracted wiri
 
 The bias figures below come from the tone bench before its tone starts, in the same run: the drain currents of M1, M2, M3 and Mb, and the least vds - vdsat of every mirror and RF device.
 
-@BIAS_TABLE@
+| corner | M1 (mA) | M2 (mA) | M3 (mA) | Mb (mA) | least vds - vdsat (mV) | device | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.01 | 6.03 | 1.51 | 3.25 | 228 | MN2 | 16.5 |
+| fast_cold_low_res | 2.18 | 6.59 | 1.65 | 3.58 | 239 | MN2 | 19.7 |
+| slow_cold | 1.79 | 5.27 | 1.32 | 2.79 | 215 | MP4 | 13.0 |
+| fast_cold | 2.17 | 6.47 | 1.62 | 3.48 | 239 | MN2 | 19.4 |
+| slow_hot_high_res | 1.83 | 5.44 | 1.36 | 2.90 | 170 | MN4 | 13.4 |
 
 The specification judges power at tt only.
-`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. @CROSSINGS@
+`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. @WAKE_CROSSINGS@
 What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the sequencer's OpenROAD flow rows, and the buffer drawn as a block of its own.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
@@ -135,7 +188,7 @@ make sweeps     # the model's IIP3 and P1dB across the band at every corner, out
 make logic      # the sequencer's bench and reset test in Icarus, as the logic bench of signoff runs them
 ```
 
-`make` runs each bench once at tt through `signoff sim`. `make check` is the test command that CI runs (.ci/run).
+`make` runs every bench at tt in one `signoff sim` call, so a first run takes about as long as its slowest bench, the wake bench, which took 11 minutes of CPU at tt with the core extracted (`signoff sim signoff/lna.toml wake --corner tt`). `make` itself was not timed. `make check` is the test command that CI runs (.ci/run).
 
 ## Tools
 
