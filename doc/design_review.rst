@@ -221,7 +221,7 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
    * - m5
      - Leakage is highest at ff, 85 C, 1.32 V, which no locked corner reaches.
      - minor
-     - None needed if it holds there.
+     - None yet. It does not hold there: 1.57 uA at ff, 1.32 V, 85 C, listed in signoff/pending.
      - ``make crossings``, corner ff_hot_high.
    * - m6
      - A reference returned to vdd adds 0.3 to 0.6 uA to pd_current.

@@ -6,11 +6,16 @@ if {[llength $argv] < 1} {
     puts stderr "usage: crossings_page.tcl LOG..."
     exit 2
 }
+# Each LOG is what signoff sim printed, and its run folder (--out) is LOG
+# without .log. signoff shortens a long line of figures ("and 33 more"), so
+# a figure missing there is read from the bench's own log in that folder.
 set lines {}
+set folders {}
 foreach log_path $argv {
     set handle [open $log_path]
     lappend lines {*}[split [read $handle] \n]
     close $handle
+    lappend folders [file rootname $log_path]
 }
 
 # FIGURES BY BENCH AND CORNER
@@ -30,6 +35,9 @@ foreach line $lines {
         if {$corner ni $corners} {lappend corners $corner}
         if {$bench ni $benches_seen} {lappend benches_seen $bench}
         foreach item [split $body ,] {
+            if {[regexp {^\s*\w+=\S+ and \d+ more$} $item]} {
+                regsub { and \d+ more$} $item "" item
+            }
             if {![regexp {^\s*(\w+)=([^ ]+)\s*$} $item -> name value]} {
                 puts stderr "crossings_page: unparsed figure '$item' in: $line"
                 exit 1
@@ -48,6 +56,24 @@ foreach line $lines {
 if {![llength $corners] || ![llength $verdicts]} {
     puts stderr "crossings_page: no figures or no row verdicts in $argv"
     exit 1
+}
+
+# FIGURES LEFT OFF A SHORTENED LINE
+foreach {bench name} $columns {
+    if {$bench ni $benches_seen} continue
+    foreach corner $corners {
+        if {[info exists figure($bench,$corner,$name)]} continue
+        foreach folder $folders {
+            foreach log [glob -nocomplain [file join $folder spec $bench $corner *.log]] {
+                set handle [open $log]
+                set text [read $handle]
+                close $handle
+                if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
+                    set figure($bench,$corner,$name) $value
+                }
+            }
+        }
+    }
 }
 
 # TABLE

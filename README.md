@@ -154,7 +154,7 @@ The bias figures below come from the tone bench before its tone starts, in the s
 | slow_hot_high_res | 1.83 | 5.44 | 1.36 | 2.90 | 170 | MN4 | 13.4 |
 
 The specification judges power at tt only.
-`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. @WAKE_CROSSINGS@
+`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.48 to 88.60 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
 What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the sequencer's OpenROAD flow rows, and the buffer drawn as a block of its own.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
