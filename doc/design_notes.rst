@@ -883,6 +883,7 @@ The feed capacitors that the ramp charges decay through the 5 kohm feeds with ab
 That window still holds a little of the tail, so pd_current reads a little higher than at the operating point, which is the safe side for its row.
 Each gain is read over 26 whole tone periods (4 ns) from ready, against 65 periods (10 ns) before. A shorter window lies closer to ready, where the gain is least settled, so it can only make the case harder.
 The step limit outside the tone is 1 ns.
+With the core extracted and the held bypass the committed bench took 11.3 minutes of CPU at tt, 13.3 at fast_cold_low_res, 14.5 at slow_cold, 11.8 at fast_cold and 10.0 at slow_hot_high_res (``signoff sim signoff/lna.toml wake``, five corners at once, CPU time read from the process table on a machine shared with other runs). The bench has 45 minutes.
 The settled window lies 200 ns after the second ready. With the held bypass, a window 400 ns after it read the same gain error at slow_cold to 0.0001 dB and gb to 0.005 mV (``signoff sim signoff/lna.toml wake --corner slow_cold --schematic --at settle_time=200n,400n``).
 
 Bench and tool faults
