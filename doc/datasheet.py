@@ -54,6 +54,7 @@ LABELS = {
     "flow_hold_fast": "sequencer hold slack, fast",
 }
 SEQUENCER_BENCH = "logic"
+FLOW_BENCH = "flow"
 TRANSISTORS = "transistors, extracted core"
 SOURCES = {"model.gain_error_db": "model against transistors"}
 MODEL_BENCH = "model"
@@ -293,6 +294,8 @@ def source_of(row):
         return SOURCES[row["figure"]]
     if bench == SEQUENCER_BENCH:
         return "RTL in Icarus"
+    if bench == FLOW_BENCH:
+        return "OpenROAD flow"
     return "model" if bench == MODEL_BENCH else TRANSISTORS
 
 

@@ -69,7 +69,7 @@ The power-down currents are read over the ten cycles before en is launched, wher
 | fast_cold | 88.39 | 21.51 | 0.079 / 0.078 | -2.2 (gb, long) | 0.049 | 9.62 |
 | slow_hot_high_res | 88.74 | 18.18 | 0.105 / 0.107 | -3.0 (gb, short) | 0.080 | 7.42 |
 
-The figures come from `signoff run signoff/lna.toml` on a clean clone of commit 7e4138f with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA, and every row is met at every corner.
+The figures come from `signoff run signoff/lna.toml` on a clean clone of commit a00a48d with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA, and every row is met at every corner.
 At slow_cold gb is still 8.0 mV low at ready (7.4 mV after the short power-down), which costs most of that corner's 0.36 dB. Every other node is within 3.7 mV at every corner.
 The wake bench takes 10 to 15 minutes of CPU a corner with the core extracted (about 14.5 at slow_cold), against 32 to 64 minutes before it started from a short ramp and read shorter tone windows (design notes, wake bench run time).
 
@@ -86,7 +86,7 @@ Every extracted figure below comes from `signoff run signoff/lna.toml`, with the
 The corners are those of the specification's limits: tt (1.2 V, 27 C), fast_cold_low_res (ff, 1.32 V, -40 C, low-resistance, low-capacitance passives), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C, high-resistance passives) and slow_hot_high_res (ss, 1.08 V, 85 C, high-resistance resistors).
 fast_cold_low_res, where S11 is highest, took the place of the slow, hot corner with low-resistance passives, which is now one of the crossings.
 
-The table gives each row before this release (commit e94ce10 with the new corner set, core extracted) and now (`signoff run signoff/lna.toml` on a clean clone of commit 7e4138f, core extracted).
+The table gives each row before this release (commit e94ce10 with the new corner set, core extracted) and now (`signoff run signoff/lna.toml` on a clean clone of commit a00a48d, core extracted).
 "not run" marks a figure that was not read before at that corner.
 
 | row | limit | run | tt | fast_cold_low_res | slow_cold | fast_cold | slow_hot_high_res |
