@@ -7,8 +7,9 @@ if {[llength $argv] < 1} {
     exit 2
 }
 # Each LOG is what signoff sim printed, and its run folder (--out) is LOG
-# without .log. signoff shortens a long line of figures ("and 33 more"), so
-# a figure missing there is read from the bench's own log in that folder.
+# without .log. The corners and the row verdicts come from the LOG, and the
+# figures from each bench's own logs in the run folder, because signoff
+# shortens a long line of figures ("and 33 more").
 set lines {}
 set folders {}
 foreach log_path $argv {
@@ -18,9 +19,8 @@ foreach log_path $argv {
     lappend folders [file rootname $log_path]
 }
 
-# FIGURES BY BENCH AND CORNER
-# signoff sim prints one line for each bench and corner, "BENCH CORNER: name=value, ...",
-# where a value may be a range "least..greatest".
+# CORNERS AND VERDICTS
+# signoff sim prints one line for each bench and corner, "BENCH CORNER: name=value, ...".
 set columns {
     ac gain_min_db ac s11_max_db noise nf_max_db sparam k_min sparam delta_max
     tone power_mw tone gain_db tone margin_min_mv
@@ -31,20 +31,9 @@ set corners {}
 set verdicts {}
 set benches_seen {}
 foreach line $lines {
-    if {[regexp {^(\w+) (\w+): (.*)$} $line -> bench corner body] && ![string match "*mismatch*" $line]} {
+    if {[regexp {^(\w+) (\w+): } $line -> bench corner] && ![string match "*mismatch*" $line]} {
         if {$corner ni $corners} {lappend corners $corner}
         if {$bench ni $benches_seen} {lappend benches_seen $bench}
-        foreach item [split $body ,] {
-            if {[regexp {^\s*\w+=\S+ and \d+ more$} $item]} {
-                regsub { and \d+ more$} $item "" item
-            }
-            if {![regexp {^\s*(\w+)=([^ ]+)\s*$} $item -> name value]} {
-                puts stderr "crossings_page: unparsed figure '$item' in: $line"
-                exit 1
-            }
-            regsub {\.\..*$} $value "" value
-            set figure($bench,$corner,$name) $value
-        }
     } elseif {[string match "row *" $line] || [string match "Not a sign-off*" $line]} {
         if {[string match "*not measured*" $line] || [string match "*gave no value*" $line]} {
             puts stderr "crossings_page: a bench did not run: $line"
@@ -58,11 +47,10 @@ if {![llength $corners] || ![llength $verdicts]} {
     exit 1
 }
 
-# FIGURES LEFT OFF A SHORTENED LINE
+# FIGURES FROM THE BENCH LOGS
 foreach {bench name} $columns {
     if {$bench ni $benches_seen} continue
     foreach corner $corners {
-        if {[info exists figure($bench,$corner,$name)]} continue
         foreach folder $folders {
             foreach log [glob -nocomplain [file join $folder spec $bench $corner *.log]] {
                 set handle [open $log]
