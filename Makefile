@@ -78,6 +78,12 @@ touchstone: netlists layout
 	  $(PYTHON) measure/touchstone.py signoff/lna.toml $$corner $(SPARAM_RUNS)/$$corner/sparam.dat \
 	    -o build/sparam/lna_$$corner.s2p || { rm -f build/sparam/lna_$$corner.s2p; exit 1; }; \
 	done
+	$(PYTHON) measure/group_delay.py signoff/lna.toml build/sparam -o build/sparam/datasheet_ranging.rst
+
+# group delay and both input reflections, from the committed Touchstone files
+.PHONY: ranging
+ranging:
+	$(PYTHON) measure/group_delay.py signoff/lna.toml doc/sparam -o doc/datasheet_ranging.rst
 
 # reads the last signoff run of signoff/lna.toml, and the built core
 plots: layout-plot datasheet
