@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CELLS := lna_core lna_passive lna_match lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SWEEP_CONFIGS := signoff/crossings.toml signoff/linearity.toml signoff/cancellation.toml
+CONFIGS := $(filter-out %.limits.toml $(SWEEP_CONFIGS),$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tone pulse model wake logic
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -55,8 +56,10 @@ typical: netlists model layout
 
 check: deps netlists test signoff
 
+# the sweep configurations are only read here, never run
 test:
 	$(PYTHON) -m pytest -q tests
+	@for config in $(SWEEP_CONFIGS); do signoff validate $$config || exit 1; done
 
 signoff: netlists model layout touchstone
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -109,34 +112,52 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
-# CORNER CROSSINGS
-# signoff sim runs the benches at the corners that scripts/crossings.toml adds,
-# outside CI, and doc/crossings.rst is written from what it printed. signoff
-# exits 1 when a row misses at a crossing (power is judged there too), so the
-# page script is what stops on a bench that did not run.
+# SWEEPS AND CORNER CROSSINGS
+# signoff sim runs these outside CI, on configurations that include
+# signoff/lna.toml and add corners or rows without a limit, and each page is
+# written from its run folder. Its exit status is kept in FOLDER.rc, and the
+# page script stops on a bench that gave no values. A row missed at a crossing
+# or at a sweep point fails no target, since the specification does not judge
+# it there, but a miss of the model bench at a locked corner does.
+SWEEP_JOBS ?= 4
 CROSSINGS := slow_hot,ss_hot_wcs_wcs,ss_hot_bcs_wcs,tt_hot_typ_typ,ff_hot_wcs_wcs,ff_hot_bcs_bcs,ff_hot_high,ss_cold_wcs_bcs
 WAKE_CROSSINGS := ff_hot_high,dvdd_low,dvdd_high
+CORNERS :=
+CANCELLATION_CORNER := tt
+R1_LENGTHS := 1.4u,1.75u,2.1u,2.45u,2.8u,3.5u,4.2u,4.9u,5.6u
+SIM := signoff sim --samples 0 -j $(SWEEP_JOBS)
 
-.PHONY: crossings
+.PHONY: crossings linearity sweeps cancellation
 crossings: netlists layout
 	@mkdir -p build/crossings
-	-signoff sim scripts/crossings.toml ac noise sparam tone --corner $(CROSSINGS) --samples 0 -j 4 \
-	  --out build/crossings/benches > build/crossings/benches.log
-	-signoff sim scripts/crossings.toml wake --corner $(WAKE_CROSSINGS) --samples 0 -j 3 \
-	  --out build/crossings/wake > build/crossings/wake.log
-	tclsh scripts/crossings_page.tcl build/crossings/benches.log build/crossings/wake.log > build/crossings/crossings.rst
-	cp build/crossings/crossings.rst doc/crossings.rst
+	$(SIM) signoff/crossings.toml ac noise sparam tone --corner $(CROSSINGS) \
+	  --out build/crossings/benches > build/crossings/benches.log; echo $$? > build/crossings/benches.rc
+	$(if $(WAKE_CROSSINGS),$(SIM) signoff/crossings.toml wake --corner $(WAKE_CROSSINGS) \
+	  --out build/crossings/wake > build/crossings/wake.log; echo $$? > build/crossings/wake.rc)
+	$(PYTHON) doc/run_pages.py crossings build/crossings/benches:ac,noise,sparam,tone \
+	  $(if $(WAKE_CROSSINGS),build/crossings/wake:wake)
 
-# noise figure against the cancellation ratio, schematic core at tt, outside CI
-.PHONY: cancellation
-cancellation: netlists layout matplotlib
-	PYTHON=$(PYTHON) tclsh scripts/cancellation.tcl
-	$(PYTHON) doc/plot_cancellation.py
-
-# model bench at every corner, core extracted, outside CI
-.PHONY: linearity sweeps
+# CORNERS empty runs every corner of the configuration
 linearity: netlists model layout
-	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl linearity
+	@mkdir -p build/linearity
+	env -u MODEL_SWEEP MODEL_TWO_TONE=every $(SIM) signoff/linearity.toml model $(if $(CORNERS),--corner $(CORNERS)) \
+	  --out build/linearity/run > build/linearity/run.log; echo $$? > build/linearity/run.rc
+	$(PYTHON) doc/run_pages.py linearity build/linearity/run
+	@exit $$(cat build/linearity/run.rc)
 
 sweeps: netlists model layout matplotlib
-	PYTHON=$(PYTHON) tclsh scripts/linearity.tcl sweeps
+	@mkdir -p build/sweeps
+	env -u MODEL_TWO_TONE MODEL_SWEEP=band $(SIM) signoff/lna.toml model $(if $(CORNERS),--corner $(CORNERS)) \
+	  --out build/sweeps/run > build/sweeps/run.log; echo $$? > build/sweeps/run.rc
+	$(PYTHON) doc/run_pages.py sweeps build/sweeps/run
+	$(PYTHON) doc/plot_model_sweeps.py --run "make sweeps, commit $$(git rev-parse --short HEAD)"
+	@exit $$(cat build/sweeps/run.rc)
+
+# The cancellation bench reads the core's devices by their schematic names.
+cancellation: netlists layout matplotlib
+	@mkdir -p build/cancellation
+	$(SIM) signoff/cancellation.toml noise ac cancellation --corner $(CANCELLATION_CORNER) --schematic \
+	  --at r1_length=$(R1_LENGTHS) --out build/cancellation/run > build/cancellation/run.log; \
+	  echo $$? > build/cancellation/run.rc
+	$(PYTHON) doc/run_pages.py cancellation build/cancellation/run
+	$(PYTHON) doc/plot_cancellation.py

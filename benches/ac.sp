@@ -10,7 +10,7 @@ Cref iref 0 50f
 * 50 OHM SOURCE, 2 V EMF, SO GAIN IS |v(out)|
 Vs emf 0 dc 0 ac 2
 Rs emf rfin 50
-xlna rfin out iref vdd 0 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna r1_length={r1_length}
 
 * MIXER INPUT
 Cmix out 0 100f

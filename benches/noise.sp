@@ -10,7 +10,7 @@ Cref iref 0 50f
 * NOISELESS 50 OHM SOURCE, measure/nf.py adds the 290 K source noise
 vs emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
-xlna rfin out iref vdd 0 0 vdd 0 lna
+xlna rfin out iref vdd 0 0 vdd 0 lna r1_length={r1_length}
 
 * MIXER INPUT, ITS NOISE IS THE MIXER'S OWN
 Cmix out 0 100f

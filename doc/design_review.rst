@@ -207,7 +207,7 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
      - An active-high power-down leaves the LNA on while dvdd is off, and a line from a lower dvdd leaks through the vdd-side receivers.
      - minor
      - on and fast are active high, so 0 V on both is power-down.
-     - ``make crossings`` runs the wake bench with dvdd 0.24 V below and above vdd (corners dvdd_low and dvdd_high of scripts/crossings.toml).
+     - ``make crossings`` runs the wake bench with dvdd 0.24 V below and above vdd (corners dvdd_low and dvdd_high of signoff/crossings.toml).
    * - m3
      - en raised on the bench's clock edge lands in the flop's setup window, so the count can differ by a cycle between corners.
      - minor
@@ -267,7 +267,7 @@ The corner where S11 is highest (ff, 1.32 V, -40 C, bcs passives) became the loc
    * - V5
      - The README said that the bias figures were not re-read with the power-down, and doc/crossings.rst predated it.
      - minor
-     - The README's bias table is read from the tone bench at every corner, and ``make crossings`` now runs through ``signoff sim`` on scripts/crossings.toml.
+     - The README's bias table is read from the tone bench at every corner, and ``make crossings`` now runs through ``signoff sim`` on signoff/crossings.toml.
      - doc/crossings.rst, regenerated.
    * - V6
      - The sequencer draws about 8 uA from dvdd in power-down (its free-running reset synchroniser, en flop and clock gate), and no document stated it.

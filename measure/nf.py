@@ -7,6 +7,7 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 RS = 50.0
 BAND_LOW, BAND_HIGH = 3.1e9, 10.6e9
+SPOT = 6.5e9
 
 
 # The deck's source resistor is noiseless, so the 290 K source noise is added here
@@ -16,6 +17,16 @@ def noise_factor(inoise):
 
 def noise_figure_db(inoise):
     return 10 * math.log10(noise_factor(inoise))
+
+
+# Only a point of the sweep itself is taken, never an interpolation
+def figure_at(path, frequency):
+    header, values = read_table(path)
+    inoise = real_column(header, values, "inoise_spectrum", path)
+    for row, value in zip(values, inoise):
+        if abs(row[0] - frequency) <= frequency * 1e-6:
+            return noise_figure_db(value)
+    raise TableError(f"{path}: no point at {frequency / 1e9:g} GHz")
 
 
 def band_figures(path):
@@ -33,6 +44,7 @@ def band_figures(path):
         "nf_max_freq_ghz": worst_frequency / 1e9,
         "nf_low_edge_db": band[0][1],
         "nf_high_edge_db": band[-1][1],
+        "nf_6g5_db": figure_at(path, SPOT),
     }
 
 

@@ -1,7 +1,10 @@
 * UWB receive LNA, top level
 .include wires.spice
 
-.subckt lna rfin out iref on fast bypass vdd vss
+* R1 of lna_passive, whose length make cancellation sweeps
+.param r1_length=2.8u
+
+.subckt lna rfin out iref on fast bypass vdd vss r1_length=2.8u
 xmatch rfin src vss lna_match
 xcore src dcg vg1 g2 g3 sum vb23 vbb gb_boost iref on fast vdd vss lna_core
 xpassive vdd vss dcg src sum g2 g3 gb vg1 vb23 vbb fast gb_boost bypass lna_passive

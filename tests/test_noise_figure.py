@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import nf  # noqa: E402
-import nf_at  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "noise_pad.sp"
 
@@ -52,6 +51,24 @@ def test_spot_figure(tmp_path):
     source = (4 * nf.BOLTZMANN * nf.T0 * nf.RS) ** 0.5
     path = tmp_path / "noise.dat"
     path.write_text(f" frequency inoise_spectrum onoise_spectrum\n 6.4e9 1e-9 1e-9\n 6.5e9 {source} 1e-9\n")
-    assert nf_at.figure_at(path, 6.5e9) == pytest.approx(3.0103, abs=1e-4)
+    assert nf.figure_at(path, 6.5e9) == pytest.approx(3.0103, abs=1e-4)
     with pytest.raises(nf.TableError, match="no point at 6.55 GHz"):
-        nf_at.figure_at(path, 6.55e9)
+        nf.figure_at(path, 6.55e9)
+
+
+def test_band_spot_figure(tmp_path):
+    source = (4 * nf.BOLTZMANN * nf.T0 * nf.RS) ** 0.5
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency inoise_spectrum onoise_spectrum\n"
+                    f" 3.1e9 {2 * source} 1e-9\n 6.5e9 {source} 1e-9\n 10.6e9 1e-9 1e-9\n")
+    figures = nf.band_figures(path)
+    assert figures["nf_6g5_db"] == pytest.approx(3.0103, abs=1e-4)
+    assert figures["nf_max_db"] == pytest.approx(6.9897, abs=1e-4)
+    assert figures["nf_max_freq_ghz"] == pytest.approx(3.1)
+
+
+def test_band_needs_spot(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency inoise_spectrum onoise_spectrum\n 3.1e9 1e-9 1e-9\n 10.6e9 1e-9 1e-9\n")
+    with pytest.raises(nf.TableError, match="no point at 6.5 GHz"):
+        nf.band_figures(path)

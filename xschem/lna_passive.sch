@@ -18,7 +18,7 @@ C {iopin.sym} -400 0 0 0 {name=p11 lab=vbb}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=fast}
 C {iopin.sym} -400 80 0 0 {name=p13 lab=gb_boost}
 C {ipin.sym} -400 120 0 0 {name=p14 lab=bypass}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4e-6 l='r1_length' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=peak}
 T {R1 200 ohm: gm3 R1 = gm2 Rs with gm3 = gm2/4, 4 um wide for 2 mA} 20 50 0 0 0.2 0.2 {}

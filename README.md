@@ -154,7 +154,7 @@ The bias figures below come from the tone bench before its tone starts, in the s
 | slow_hot_high_res | 1.83 | 5.44 | 1.36 | 2.90 | 170 | MN4 | 13.4 |
 
 The specification judges power at tt only.
-`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.48 to 88.60 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
+`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.48 to 88.60 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
 What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the sequencer's OpenROAD flow rows, and the buffer drawn as a block of its own.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
@@ -182,11 +182,13 @@ make plots      # response plot from the last signoff run, and the layout plot
 make datasheet  # the datasheet's results table, comparison table and plots from the last signoff run
 make touchstone # S-parameters at every corner, core extracted, into build/sparam/*.s2p
 make crossings  # the benches at the corner crossings through signoff sim, outside CI, into doc/crossings.rst
-make cancellation # noise figure against the cancellation ratio, schematic core at tt, outside CI, into doc/cancellation.rst
+make cancellation # noise figure against the cancellation ratio, R1 swept by signoff sim --at, schematic core at tt, outside CI, into doc/cancellation.rst
 make linearity  # transistor two-tone beside the model's IIP3 at every corner, core extracted, outside CI, into doc/linearity.rst
 make sweeps     # the model's IIP3 and P1dB across the band at every corner, outside CI, into doc/model_sweeps.rst and .png
 make logic      # the sequencer's bench and reset test in Icarus, as the logic bench of signoff runs them
 ```
+
+The crossings and sweeps run `signoff sim` with SWEEP_JOBS parallel runs (4 unless set). CORNERS (linearity and sweeps, every corner of the configuration when empty), CROSSINGS, WAKE_CROSSINGS (empty leaves the wake bench out), CANCELLATION_CORNER and R1_LENGTHS narrow a run, for example `make crossings CROSSINGS=slow_hot WAKE_CROSSINGS= SWEEP_JOBS=2`.
 
 `make` runs every bench at tt in one `signoff sim` call, so a first run takes about as long as its slowest bench, the wake bench, which took 11 minutes of CPU at tt with the core extracted (`signoff sim signoff/lna.toml wake --corner tt`). `make` itself was not timed. `make check` is the test command that CI runs (.ci/run).
 
@@ -197,7 +199,7 @@ The project needs these on PATH or under PDK_ROOT:
 - `signoff`, the sign-off command. It judges each row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - xschem, which netlists the leaf cells into build/xschem.
 - Magic, which draws the core from layout/lna_core.tcl with the PDK's device generators, and the klayout Python module ($PYTHON_EXE), which adds the EXTBlock layer that Magic leaves out over the rppd resistor and draws the layout plot.
-- tclsh, for the logic bench, `make crossings`, `make cancellation`, `make linearity` and `make sweeps`.
+- tclsh, for the logic bench and the sequencer's synthesis.
 - Icarus Verilog (iverilog and vvp), which runs the sequencer's bench, and Yosys with read_slang, which synthesises the sequencer into kit standard cells. CI installs iverilog with apt when it is missing.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under PDK_ROOT.
 - OpenVAF, which compiles the Verilog-A model.
@@ -215,7 +217,7 @@ The project needs these on PATH or under PDK_ROOT:
 | benches/ | ngspice testbenches ac, noise, sparam, tone and pulse, the transistor two-tone, and the block decks that the model is fitted from |
 | model/ | the Verilog-A model, compiled by `make model` with OpenVAF into build/model/lna.osdi |
 | measure/ | post-processing of the noise, S-parameter and tone benches, the IIP3 extraction, the model fit and its bench, and the Touchstone writer |
-| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, the linearity runs of the model bench, and the sequencer's synthesis and its conversion to a SPICE subcircuit |
-| signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, and the pending list |
+| scripts/ | the sequencer's synthesis and its conversion to a SPICE subcircuit |
+| signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, the pending list, and the configurations that `make crossings`, `make linearity` and `make cancellation` run outside CI |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
-| doc/ | datasheet, design review table, design notes, crossing results, the cancellation-ratio sweep, the linearity results at the corners, the Touchstone files, and the plots with their generators |
+| doc/ | datasheet, design review table, design notes, crossing results, the cancellation-ratio sweep, the linearity results at the corners, the Touchstone files, and the pages and plots with their generators |
