@@ -126,12 +126,15 @@ CORNERS :=
 CANCELLATION_CORNER := tt
 R1_LENGTHS := 1.4u,1.75u,2.1u,2.45u,2.8u,3.5u,4.2u,4.9u,5.6u
 SIM := signoff sim --samples 0 -j $(SWEEP_JOBS)
+TREE := git describe --always --dirty --abbrev=7
 
 .PHONY: crossings linearity sweeps cancellation
 crossings: netlists layout
 	@mkdir -p build/crossings
+	$(TREE) > build/crossings/benches.tree
 	$(SIM) signoff/crossings.toml ac noise sparam tone --corner $(CROSSINGS) \
 	  --out build/crossings/benches > build/crossings/benches.log; echo $$? > build/crossings/benches.rc
+	$(if $(WAKE_CROSSINGS),$(TREE) > build/crossings/wake.tree)
 	$(if $(WAKE_CROSSINGS),$(SIM) signoff/crossings.toml wake --corner $(WAKE_CROSSINGS) \
 	  --out build/crossings/wake > build/crossings/wake.log; echo $$? > build/crossings/wake.rc)
 	$(PYTHON) doc/run_pages.py crossings build/crossings/benches:ac,noise,sparam,tone \
@@ -140,6 +143,7 @@ crossings: netlists layout
 # CORNERS empty runs every corner of the configuration
 linearity: netlists model layout
 	@mkdir -p build/linearity
+	$(TREE) > build/linearity/run.tree
 	env -u MODEL_SWEEP MODEL_TWO_TONE=every $(SIM) signoff/linearity.toml model $(if $(CORNERS),--corner $(CORNERS)) \
 	  --out build/linearity/run > build/linearity/run.log; echo $$? > build/linearity/run.rc
 	$(PYTHON) doc/run_pages.py linearity build/linearity/run
@@ -147,15 +151,17 @@ linearity: netlists model layout
 
 sweeps: netlists model layout matplotlib
 	@mkdir -p build/sweeps
+	$(TREE) > build/sweeps/run.tree
 	env -u MODEL_TWO_TONE MODEL_SWEEP=band $(SIM) signoff/lna.toml model $(if $(CORNERS),--corner $(CORNERS)) \
 	  --out build/sweeps/run > build/sweeps/run.log; echo $$? > build/sweeps/run.rc
 	$(PYTHON) doc/run_pages.py sweeps build/sweeps/run
-	$(PYTHON) doc/plot_model_sweeps.py --run "make sweeps, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plot_model_sweeps.py --run "make sweeps, $$(cat build/sweeps/run.tree)"
 	@exit $$(cat build/sweeps/run.rc)
 
 # The cancellation bench reads the core's devices by their schematic names.
 cancellation: netlists layout matplotlib
 	@mkdir -p build/cancellation
+	$(TREE) > build/cancellation/run.tree
 	$(SIM) signoff/cancellation.toml noise ac cancellation --corner $(CANCELLATION_CORNER) --schematic \
 	  --at r1_length=$(R1_LENGTHS) --out build/cancellation/run > build/cancellation/run.log; \
 	  echo $$? > build/cancellation/run.rc
