@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := lna_core lna_passive lna_match lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tone pulse model wake logic
+BENCHES := ac noise sparam tone pulse model wake logic flow
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -13,7 +13,7 @@ all: deps netlists model layout typical
 
 deps:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in xschem ngspice magic openvaf signoff yosys iverilog vvp tclsh; do \
+	@for tool in xschem ngspice magic openvaf signoff yosys openroad iverilog vvp tclsh; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
 
@@ -27,15 +27,24 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/xschemrc
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
 
 # SEQUENCER
-# The gate-level netlist, as kit standard cells, for the decks that simulate
-# the sequencer in ngspice
-build/seq/lna_seq.v: rtl/lna_seq.sv scripts/synth_seq.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
+# The kit's stock OpenROAD flow synthesises, places and routes the sequencer,
+# and its routed netlist, as kit standard cells, goes into the decks that
+# simulate the sequencer in ngspice.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CONFIG := flow/lna_seq/config.mk
+FLOW_FILES := $(FLOW_CONFIG) $(wildcard flow/lna_seq/*.tcl flow/lna_seq/*.sdc) rtl/lna_seq.sv
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lna_seq/base
+FLOW_CORES ?= 2
 
-build/seq/lna_seq.spice: build/seq/lna_seq.v scripts/verilog_spice.py
-	$(PYTHON) scripts/verilog_spice.py $< -o $@
+.PHONY: flow
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_FILES)
+	tclsh scripts/flow.tcl $(FLOW_HOME) $(CURDIR)/$(FLOW_CONFIG) $(CURDIR)/build/flow $(FLOW_CORES)
+
+# lna_rx connects the sequencer by position
+build/seq/lna_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/verilog_spice.py
+	$(PYTHON) scripts/verilog_spice.py $< --ports clk rst_n en on fast bypass ready -o $@
 
 # the logic bench and reset test in Icarus, as signoff runs them
 .PHONY: logic

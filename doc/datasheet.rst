@@ -50,7 +50,7 @@ fast_cold         ff      1.32 V -40 C wcs       wcs
 slow_hot_high_res ss      1.08 V 85 C  wcs       bcs
 ================= ======= ====== ===== ========= =========
 
-The vdd current in power-down is at most 0.08 uA at these corners, and the sequencer draws 7.4 to 9.6 uA from dvdd in power-down, because its reset synchroniser, en flop and clock gate run on the free clock (wake bench, core extracted).
+The vdd current in power-down is at most 0.08 uA at these corners, and the sequencer draws 16.6 uA from dvdd in power-down at tt, because its reset synchroniser, en flop, clock gate and three clock buffers run on the free clock (wake bench, core extracted, routed netlist). The other corners were last simulated with the Yosys netlist, which drew 7.4 to 9.6 uA.
 
 Results
 -------

@@ -897,3 +897,23 @@ Bench and tool faults
 - The first full run of the wake bench with the core extracted stopped at its 20-minute limit at all five corners, with other simulations sharing the cores. The bench now has 60 minutes.
 - ngspice reads ``>`` in a ``let`` of the .control section as an output redirect, so the wake bench's window check wrote a file named ``0.99)``. It compares with ``gt``.
 - The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.
+
+Sequencer in the stock OpenROAD flow
+------------------------------------
+
+The sequencer goes through the kit's stock OpenROAD flow (``make flow``, run by ``make netlists``) with the slow and fast Liberty corners, a 5 % derate, 0.1 ns of clock uncertainty and a hold margin of 0.1 ns.
+Its routed netlist replaces the Yosys netlist in lna_rx, so the wake bench now simulates the cells that are placed and routed.
+The first runs met these faults:
+
+- The stock power grid stopped the floorplan with PDN-0185, because its TopMetal stripes (75.6 um pitch) do not fit a core of 54.5 um. The sequencer has its own grid with the stock ring on TopMetal1 and TopMetal2 and the Metal1 rails, which take their vias at the ring.
+- CTS added a dummy load (a buffer with an open output) to balance a leaf. The flow bench counted it as an unconnected pin, OpenSTA found a driver without parasitics, and the SPICE converter refused the netlist. The tree is built with ``-dont_use_dummy_load``.
+- OpenROAD writes the module's ports in alphabetical order, where Yosys kept the RTL's, and lna_rx connects the sequencer by position. The converter now takes the port order (``--ports``) and fails unless it names exactly the module's ports.
+- The first routed netlist raised the sequencer's dvdd current at tt from 8.40 to 27.6 uA in power-down and from 8.54 to 28.0 uA in ON, over the 20 uA that the plan allows while clocked. CTS had delayed the free clock's registers with five buffers to match the clock gate's branch, and those buffers toggle in every state. The tree is now built with ``-no_insertion_delay``, which leaves three buffers on the free clock, and the hold repair covers the skew between the two branches. The current is 16.6 uA in power-down and 16.8 uA in ON.
+
+The routed sequencer has 59 cells: 37 of logic (the Yosys netlist had 38 and a tie cell), 7 hold delay cells, 6 clock buffers, 6 port buffers, a fanout buffer on the synchronised reset and 2 tie cells.
+Its slacks are 2.15 ns (setup) and 0.37 ns (hold) at the slow corner and 2.60 ns and 0.096 ns at the fast corner, each from OpenSTA with that corner's Liberty alone and the extracted parasitics.
+The worst setup path is en into the clock gate's latch, which has half a cycle.
+The flow took 106 s of wall clock with two cores, and a second run with one core gave the same netlist and parasitics.
+
+With the routed netlist the wake bench at tt reads ready at 88.72 ns against 88.52 ns with the Yosys netlist, because of the clock tree and the port buffers, and the gain, the gain error, the bias errors at ready and the vdd current in power-down move by less than 0.01 dB and 0.01 mV (``signoff sim signoff/lna.toml wake --corner tt``, core extracted, against the same bench in the clean-clone ``signoff run`` of the Yosys netlist).
+The other corners have not been rerun with the routed netlist.

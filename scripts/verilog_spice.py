@@ -194,7 +194,7 @@ def node_name(net, bit):
     return name if bit is None else f"{name}_{bit}"
 
 
-def to_spice(module, cells, supplies):
+def to_spice(module, cells, supplies, order=None):
     nodes = {}
 
     def node(net, bit, line):
@@ -209,6 +209,14 @@ def to_spice(module, cells, supplies):
         if nodes.setdefault(name, (net, bit)) != (net, bit):
             raise NetlistError(f"line {line}: {net} and {nodes[name][0]} both become node {name}")
         return name
+
+    # A placed and routed netlist lists its ports in its own order, and the
+    # decks connect the subcircuit by position.
+    if order is not None:
+        if sorted(order) != sorted(module["ports"]):
+            raise NetlistError(f"the port order {' '.join(order)} does not name exactly the ports "
+                               f"of {module['name']} ({' '.join(module['ports'])})")
+        module = dict(module, ports=list(order))
 
     ports = []
     for port in module["ports"]:
@@ -248,7 +256,7 @@ def to_spice(module, cells, supplies):
     return "\n".join(lines) + "\n"
 
 
-def convert(verilog_path, cells_path, supplies):
+def convert(verilog_path, cells_path, supplies, order=None):
     try:
         text = Path(verilog_path).read_text()
     except OSError as error:
@@ -256,7 +264,7 @@ def convert(verilog_path, cells_path, supplies):
     modules = Parser(tokenize(text)).modules()
     if len(modules) != 1:
         raise NetlistError(f"expected one module, found {len(modules)}")
-    return to_spice(modules[0], read_kit_cells(cells_path), supplies)
+    return to_spice(modules[0], read_kit_cells(cells_path), supplies, order)
 
 
 def main():
@@ -265,6 +273,8 @@ def main():
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--cells", help="the kit's standard-cell SPICE (default: from PDK_ROOT)")
     parser.add_argument("--supplies", nargs=2, default=["dvdd", "vss"], metavar=("POWER", "GROUND"))
+    parser.add_argument("--ports", nargs="+", metavar="PORT",
+                        help="the subcircuit's port order (default: the module's)")
     arguments = parser.parse_args()
 
     cells = arguments.cells
@@ -274,7 +284,7 @@ def main():
         cells = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
 
     try:
-        spice = convert(arguments.verilog, cells, tuple(arguments.supplies))
+        spice = convert(arguments.verilog, cells, tuple(arguments.supplies), arguments.ports)
     except NetlistError as error:
         sys.exit(f"verilog_spice: {arguments.verilog}: {error}")
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,7 @@
 .include lna.spice
 .include ../build/seq/lna_seq.spice
 
-* The sequencer's gate-level netlist is built from rtl/lna_seq.sv by make netlists.
+* The sequencer's routed netlist comes from rtl/lna_seq.sv through the stock OpenROAD flow in make netlists.
 .subckt lna_rx rfin out iref clk rst_n en ready vdd dvdd vss
 xlna rfin out iref on fast bypass vdd vss lna
 xseq clk rst_n en on fast bypass ready dvdd vss lna_seq

@@ -9,13 +9,13 @@ CASES = ROOT / "tests" / "cases"
 SMALL = (CASES / "seq_small.v").read_text()
 
 
-def convert(source, output):
+def convert(source, output, *options):
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "verilog_spice.py"), str(source),
-                           "-o", str(output)], capture_output=True, text=True, cwd=ROOT)
+                           "-o", str(output), *options], capture_output=True, text=True, cwd=ROOT)
 
 
-def expect_failure(source, output, *words):
-    result = convert(source, output)
+def expect_failure(source, output, *words, options=()):
+    result = convert(source, output, *options)
     assert result.returncode != 0
     assert not output.exists()
     for word in words:
@@ -31,6 +31,33 @@ def test_known_netlist(tmp_path):
     result = convert(CASES / "seq_small.v", output)
     assert result.returncode == 0, result.stderr
     assert output.read_text() == (CASES / "seq_small.spice").read_text()
+
+
+# The routed netlist lists its ports alphabetically, carries escaped names
+# and has fillers, which have supply pins only.
+def test_routed_netlist_in_port_order(tmp_path):
+    output = tmp_path / "routed.spice"
+    result = convert(CASES / "seq_routed.v", output, "--ports", "clk", "rst_n", "q")
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (CASES / "seq_routed.spice").read_text()
+
+
+def test_routed_netlist_in_own_order(tmp_path):
+    output = tmp_path / "routed.spice"
+    result = convert(CASES / "seq_routed.v", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().splitlines()[0] == ".subckt toggle clk q rst_n dvdd vss"
+
+
+@pytest.mark.parametrize("ports", [
+    ["clk", "rst_n"],
+    ["clk", "rst_n", "q", "en"],
+    ["clk", "rst_n", "rst_n"],
+    ["clk", "reset", "q"],
+])
+def test_port_order_must_name_every_port(tmp_path, ports):
+    expect_failure(CASES / "seq_routed.v", tmp_path / "out.spice",
+                   "does not name exactly the ports of toggle", options=("--ports", *ports))
 
 
 # FAILURES

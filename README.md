@@ -28,7 +28,7 @@ A power-down sequencer (rtl/lna_seq.sv) turns the bias off between ranging chunk
 
 ## Power-down and wake-up
 
-lna_rx (spice/lna_rx.spice) is the IP as the microcontroller sees it: the LNA with the sequencer's gate-level netlist of kit standard cells.
+lna_rx (spice/lna_rx.spice) is the IP as the microcontroller sees it: the LNA with the sequencer's routed netlist of kit standard cells, as the kit's stock OpenROAD flow leaves it (buffers, ties and hold cells included, fillers left out).
 
 | port | direction | function |
 |---|---|---|
@@ -55,7 +55,7 @@ During fast, boost mirrors and switched replicas drive every bias node near its 
 While bypass is high, switches across the gate feeds let g2, g3 and gb follow their replicas (vb23 and vbb). Bypass stays high through HOLD, after the boost is switched out, so the gates settle with the main mirrors and the summing node's step is absorbed before the feeds are left on their own.
 Every other bench ties on to vdd and fast and bypass to vss, the state that the sequencer holds while ready is high.
 
-The sequencer draws 7.4 to 9.6 uA from dvdd in power-down, because its reset synchroniser, its en flop and its clock gate run on the free clock (seq_off_current_ua of the wake bench).
+The sequencer draws 16.6 uA from dvdd in power-down at tt, because its reset synchroniser, its en flop, its clock gate and three clock buffers run on the free clock (seq_off_current_ua of the wake bench, routed netlist). With the Yosys netlist and no clock tree it drew 7.4 to 9.6 uA across the corners.
 
 The wake bench (benches/wake.sp) ramps the supplies in 40 ns, releases rst_n, holds en low for 330 ns, wakes the LNA, drops en for a short power-down of 10 cycles (80 ns) and wakes it again.
 It reads the 6.5 GHz gain over 26 tone periods (4 ns) from each ready against the gain 200 ns after the second ready, and each bias node over 20 tone periods from ready against the same settled window.
@@ -70,6 +70,7 @@ The power-down currents are read over the ten cycles before en is launched, wher
 | slow_hot_high_res | 88.74 | 18.18 | 0.105 / 0.107 | -3.0 (gb, short) | 0.080 | 7.42 |
 
 The figures come from `signoff run signoff/lna.toml` on a clean clone of commit a00a48d with the core extracted. The limits are 100 ns, 10 dB, 1 dB and 1 uA, and every row is met at every corner.
+That run simulated the sequencer's Yosys netlist. With the routed netlist the wake bench at tt reads ready at 88.72 ns and 16.6 uA from dvdd in power-down, and its gain and bias figures move by less than 0.01 dB and 0.01 mV (`signoff sim signoff/lna.toml wake --corner tt`). The other corners have not been rerun with the routed netlist.
 At slow_cold gb is still 8.0 mV low at ready (7.4 mV after the short power-down), which costs most of that corner's 0.36 dB. Every other node is within 3.7 mV at every corner.
 The wake bench takes 10 to 15 minutes of CPU a corner with the core extracted (about 14.5 at slow_cold), against 32 to 64 minutes before it started from a short ramp and read shorter tone windows (design notes, wake bench run time).
 
@@ -155,7 +156,7 @@ The bias figures below come from the tone bench before its tone starts, in the s
 
 The specification judges power at tt only.
 `make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on scripts/crossings.toml, and writes doc/crossings.rst. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.48 to 88.60 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
-What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the sequencer's OpenROAD flow rows, and the buffer drawn as a block of its own.
+What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, and the buffer drawn as a block of its own.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
 
@@ -186,6 +187,7 @@ make cancellation # noise figure against the cancellation ratio, schematic core 
 make linearity  # transistor two-tone beside the model's IIP3 at every corner, core extracted, outside CI, into doc/linearity.rst
 make sweeps     # the model's IIP3 and P1dB across the band at every corner, outside CI, into doc/model_sweeps.rst and .png
 make logic      # the sequencer's bench and reset test in Icarus, as the logic bench of signoff runs them
+make flow       # the sequencer through the kit's stock OpenROAD flow into build/flow, which make netlists also runs
 ```
 
 `make` runs every bench at tt in one `signoff sim` call, so a first run takes about as long as its slowest bench, the wake bench, which took 11 minutes of CPU at tt with the core extracted (`signoff sim signoff/lna.toml wake --corner tt`). `make` itself was not timed. `make check` is the test command that CI runs (.ci/run).
@@ -198,7 +200,8 @@ The project needs these on PATH or under PDK_ROOT:
 - xschem, which netlists the leaf cells into build/xschem.
 - Magic, which draws the core from layout/lna_core.tcl with the PDK's device generators, and the klayout Python module ($PYTHON_EXE), which adds the EXTBlock layer that Magic leaves out over the rppd resistor and draws the layout plot.
 - tclsh, for the logic bench, `make crossings`, `make cancellation`, `make linearity` and `make sweeps`.
-- Icarus Verilog (iverilog and vvp), which runs the sequencer's bench, and Yosys with read_slang, which synthesises the sequencer into kit standard cells. CI installs iverilog with apt when it is missing.
+- Icarus Verilog (iverilog and vvp), which runs the sequencer's bench. CI installs iverilog with apt when it is missing.
+- The stock OpenROAD flow at $FLOW_HOME (default /opt/orfs/flow) with its ihp-sg13g2 platform, openroad, Yosys with read_slang and KLayout, which synthesise, place and route the sequencer.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under PDK_ROOT.
 - OpenVAF, which compiles the Verilog-A model.
 - python3 with pytest and numpy (requirements.txt). `make plots`, `make datasheet`, `make cancellation` and `make sweeps` also need matplotlib, which they install when it is missing.
@@ -211,11 +214,12 @@ The project needs these on PATH or under PDK_ROOT:
 | spice/ | top level (lna.spice), lumped coil model and estimated wire loads |
 | layout/ | the core's Magic script and its GDS post-step |
 | rtl/ | the power-down sequencer (lna_seq) |
-| tb/ | the sequencer's self-checking bench with its model of the analog wake-up, its reset test, and the script that runs both |
+| tb/ | the sequencer's self-checking bench with its model of the analog wake-up, its reset test, the script that runs both, and the flow bench that times the routed sequencer |
+| flow/ | the sequencer's configuration, SDC, power grid, tracks and post-CTS repair for the stock OpenROAD flow |
 | benches/ | ngspice testbenches ac, noise, sparam, tone and pulse, the transistor two-tone, and the block decks that the model is fitted from |
 | model/ | the Verilog-A model, compiled by `make model` with OpenVAF into build/model/lna.osdi |
 | measure/ | post-processing of the noise, S-parameter and tone benches, the IIP3 extraction, the model fit and its bench, and the Touchstone writer |
-| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, the linearity runs of the model bench, and the sequencer's synthesis and its conversion to a SPICE subcircuit |
+| scripts/ | the corner-crossing runner, the cancellation-ratio sweep, the linearity runs of the model bench, the sequencer's run of the stock flow and the conversion of its routed netlist to a SPICE subcircuit |
 | signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, and the pending list |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
 | doc/ | datasheet, design review table, design notes, crossing results, the cancellation-ratio sweep, the linearity results at the corners, the Touchstone files, and the plots with their generators |
