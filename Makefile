@@ -97,17 +97,18 @@ clean:
 
 # Magic writes rppd without EXTBlock, so KLayout adds it to the finished GDS
 .PHONY: layout layout-plot
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/lna_buffer.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -f $@ || { echo "$@: not written, see build/layout/magic.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -f $@ || { echo "$@: not written, see build/layout/$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout-plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py lna_core
+	$(PYTHON_EXE) doc/plot_layout.py lna_buffer
 
 # CORNER CROSSINGS
 # signoff sim runs the benches at the corners that scripts/crossings.toml adds,

@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 * GATE DRIVEN AROUND ITS BIAS, MIXER INPUT AS LOAD
 Vx x 0 dc 0
 Bgb gb 0 v = {bias_gb} + v(x)
-xbuffer gb out vdd 0 lna_buffer
+xbuffer gb drain peak out vdd 0 lna_buffer
+xpeak drain peak coil l=1.4n
 Cmix out 0 100f
 Rmix out 0 2k
 

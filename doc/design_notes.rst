@@ -627,6 +627,43 @@ The figures come from ``signoff extract`` and from ``signoff sim`` with the core
 The CPU time is the user time of one tone run at one thread, with the two runs side by side on a machine shared with other work. An earlier pair, run at different times, read 211 and 153 s.
 The wake bench was not run on this layout. With 13 % fewer MOS it will not by itself come under 15 minutes a corner.
 
+Drawn buffer
+------------
+
+The buffer is drawn by layout/lna_buffer.tcl with the PDK's device generators, as a block of its own of 46.1 by 43.9 um (2023 um^2).
+
+- Mb is one row of 80 fingers of 2 um. Its gates are contacted on the lower side and fed from the row centre, so each half of the Metal1 strap is 20 um long.
+- The vss stripes leave downward across the gate strap and the drain stripes leave upward, so no drain metal crosses the gate. Each stripe has its vias only at the end where it leaves.
+- The vss, drain and vdd buses are 3 um of Metal2, about 1.1 mA per um at 3.2 mA. The vss bus lies on the lower side of the substrate ring and is tied to it along its whole length.
+- Rb sits above the drain bus on the left with the vdd bus over it, and Co fills the right. Its top plate (out) leaves north in TopMetal1 and its bottom plate (peak) east in Metal5.
+- Lpk is not drawn, because Magic extracts no inductance. The schematic cell holds only Mb, Rb and Co, with ports for drain and peak, and spice/lna.spice places Lpk between them. The block decks of the model bench place it the same way.
+
+``signoff extract`` finds 76.8 fF of wiring. drain carries 38.0 fF (32.5 fF to vss and 3.6 fF to gb), gb 17.1 fF, peak 13.7 fF (10.5 fF of it the bottom plate to substrate), out 6.9 fF and vdd 4.1 fF. A further 5.7 fF sits on the body of Rb, which the extraction keeps as a net of its own.
+Most of the drain wiring is in the finger structure itself. Narrowing the three buses to 1 um took only 2 fF off drain, so they stay at 3 um.
+
+spice/wires.spice now estimates only what lies outside both drawn blocks. The gb run ends at the buffer's port (11 fF against 13 fF), and 5 fF each was added on drain, peak and out for the runs to Lpk and to the mixer input, which had no estimate before.
+
+The table gives the lowest gain, the highest S11 and noise figure in the band and the tone gain at 6.5 GHz, with the buffer as its schematic (b.) and extracted (a.), both with the core extracted and without the mismatch samples. The runs are ``signoff sim signoff/lna.toml ac noise sparam tone`` at all five corners, on commit 3253fc7 (before) and on the commit that adds the drawn buffer (after).
+
+=================  =======  =======  =======  =======  =======  =======  =======  =======
+corner             gain b.  gain a.  S11 b.   S11 a.   NF b.    NF a.    tone b.  tone a.
+=================  =======  =======  =======  =======  =======  =======  =======  =======
+tt                 18.28    17.60    -8.82    -8.89    4.19     4.22     19.97    18.68
+fast_cold_low_res  19.57    19.10    -7.61    -7.86    3.34     3.34     21.30    20.11
+slow_cold          17.85    17.15    -8.64    -8.74    3.57     3.59     19.74    18.38
+fast_cold          19.54    19.01    -8.15    -8.38    3.36     3.38     21.59    20.26
+slow_hot_high_res  16.54    15.69    -9.47    -9.36    5.08     5.12     18.28    16.89
+=================  =======  =======  =======  =======  =======  =======  =======  =======
+
+The lowest gain falls by 0.47 to 0.85 dB and the tone gain at 6.5 GHz by 1.2 to 1.4 dB. The rows keep their margins, the noise figure rises by at most 0.04 dB, and S11 at fast_cold_low_res, its thinnest corner, improves from -7.61 to -7.86 dB.
+At slow_hot_high_res an ngspice rerun of the extracted ac deck with the buffer's wiring capacitors removed read 16.06 dB against 15.69 dB, and the schematic buffer with the new wire loads read 16.62 dB. About 0.56 dB of the loss therefore comes from the extracted devices, with Mb simulated finger by finger, and 0.37 dB from the wiring. This split was taken at slow_hot_high_res only.
+In the ten mismatch samples at each corner the worst gain falls from 16.14 to 15.34 dB and the worst noise figure rises from 5.21 to 5.24 dB, both at slow_hot_high_res.
+At tt the model bench reads an IIP3 of -6.20 dBm against -6.34 dBm and a model gain error of 0.09 dB against 0.06 dB, and the pulse gain is 18.98 dB against 20.21 dB (``signoff sim signoff/lna.toml model pulse --corner tt``). The model, wake and pulse benches were not run at the other corners.
+Power is unchanged (16.46 mW at tt), and Rollett k rises by 0.04 to 0.12 at every corner.
+
+``signoff run signoff/lna_buffer.toml`` judges the buffer alone, with the core and the other cells as schematics. drc, lvs and pex pass, the gain row reads 16.84 dB at slow_hot_high_res, the planted fault below is caught, and it ends in SIGNOFF PASS.
+Its fault (tests/faults/co_plates_swapped.patch) puts the out and peak ports on the wrong plates of Co. The core's layout fault reaches only a MOS gate, while this one checks the capacitor's plate order on the signal path, which is a known IHP trap and would move the bottom plate's capacitance onto the mixer input.
+
 Input match at the cold, fast crossing
 --------------------------------------
 

@@ -1,11 +1,10 @@
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "layout" / "lna_core.gds"
-PNG = ROOT / "doc" / "lna_core_layout.png"
 TITLE = (255, 0)
 
 # GDS layer, name, colour; layers not listed are hidden
@@ -19,24 +18,27 @@ LAYERS = [
     ((10, 0), "Metal2", 0xFF7F0E),
     ((30, 0), "Metal3", 0x9467BD),
     ((50, 0), "Metal4", 0x17BECF),
+    ((67, 0), "Metal5", 0xE377C2),
+    ((36, 0), "MIM", 0x7F7F7F),
+    ((126, 0), "TopMetal1", 0xAEC7E8),
     (TITLE, "title", 0x000000),
 ]
 
 
-def add_title(layout):
+def add_title(layout, cell):
     top = layout.top_cell()
     box = top.dbbox()
-    text = f"lna_core {box.width():.1f} x {box.height():.1f} um (doc/plot_layout.py)"
+    text = f"{cell} {box.width():.1f} x {box.height():.1f} um (doc/plot_layout.py {cell})"
     height = box.width() / 40.0
     glyphs = db.TextGenerator.default_generator().text(text, layout.dbu, height / 0.7)
     shift = db.Trans(round(box.left / layout.dbu), round((box.top + height) / layout.dbu))
     top.shapes(layout.layer(*TITLE)).insert(glyphs.transformed(shift))
 
 
-def main():
+def main(cell):
     layout = db.Layout()
-    layout.read(str(GDS))
-    add_title(layout)
+    layout.read(str(ROOT / "build" / "layout" / f"{cell}.gds"))
+    add_title(layout, cell)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -55,8 +57,10 @@ def main():
         props.transparent = name != "title"
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(str(PNG), 1200, 1000)
+    view.save_image(str(ROOT / "doc" / f"{cell}_layout.png"), 1200, 1000)
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_layout.py CELL")
+    main(sys.argv[1])

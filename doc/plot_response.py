@@ -55,7 +55,7 @@ def main():
     axes[2].set_xlim(3.1, 10.6)
     axes[0].legend(fontsize=7)
 
-    figure.suptitle("signoff run, core extracted, five corners (doc/plot_response.py)", fontsize=9)
+    figure.suptitle("signoff run, core and buffer extracted, five corners (doc/plot_response.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "response.png", dpi=90)
 

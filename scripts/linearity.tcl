@@ -223,8 +223,8 @@ foreach corner $corners {
             set reason "signoff sim exited with [lindex $code 2]: $reason"
         }
         set failure($corner) $reason
-    } elseif {[regexp {Schematic of [^;\n]*\mlna_core\M} $report]} {
-        set failure($corner) "signoff sim ran the schematic core, not the extracted layout"
+    } elseif {[regexp {Schematic of [^;\n]*\m(lna_core|lna_buffer)\M} $report -> cell]} {
+        set failure($corner) "signoff sim ran the schematic of $cell, not the extracted layout"
     } elseif {[catch {read_run $corner $dir} message]} {
         set failure($corner) $message
     }
@@ -310,8 +310,8 @@ if {$mode eq "linearity"} {
 Linearity at the corners
 ========================
 
-At every corner the model bench of $config was run with the core extracted from its layout (``MODEL_TWO_TONE=every signoff sim $config model --corner CORNER``).
-The Verilog-A model is fitted from that corner's own simulations of the extracted core, the buffer and the whole LNA, and then driven with two tones at 7.4 and 7.8 GHz at -40 and -35 dBm per tone.
+At every corner the model bench of $config was run with the core and the buffer extracted from their layouts (``MODEL_TWO_TONE=every signoff sim $config model --corner CORNER``).
+The Verilog-A model is fitted from that corner's own simulations of the extracted core, the extracted buffer and the whole LNA, and then driven with two tones at 7.4 and 7.8 GHz at -40 and -35 dBm per tone.
 The transistor figure is a transient of the whole circuit (benches/two_tone.sp, with its bias, supply and mixer load) at the same tones, at -30 and -25 dBm per tone, and the IM3 slope is read between those two levels.
 Each IIP3 is the lower of the two intercepts, the one at 7.0 GHz or the one at 8.2 GHz.
 The specification's IIP3 row (at least -10 dBm) is judged on the model, and the bench fails at any corner where the model reads more than 1 dB above the transistors.
@@ -409,8 +409,8 @@ if {$mode eq "sweeps"} {
 Model linearity across the band
 ===============================
 
-At every corner the model bench of $config was run with the band sweep on and the core extracted from its layout (``MODEL_SWEEP=band signoff sim $config model --corner CORNER``).
-The Verilog-A model is fitted from that corner's own simulations of the extracted core, the buffer and the whole LNA, so every figure on this page is the model's and none is a transistor run.
+At every corner the model bench of $config was run with the band sweep on and the core and the buffer extracted from their layouts (``MODEL_SWEEP=band signoff sim $config model --corner CORNER``).
+The Verilog-A model is fitted from that corner's own simulations of the extracted core, the extracted buffer and the whole LNA, so every figure on this page is the model's and none is a transistor run.
 The transistor two-tone at 7.4 and 7.8 GHz, which the bench also runs at tt, is compared with the model in linearity.rst.
 
 - IIP3 comes from two tones 0.4 GHz apart at -40 and -35 dBm per tone, and is the lower of the two intercepts. The pair at 7.4 and 7.8 GHz is the one that the specification's row (at least -10 dBm) judges. The stretch row asks for at least -8 dBm at every pair.

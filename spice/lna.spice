@@ -5,6 +5,8 @@
 xmatch rfin src vss lna_match
 xcore src dcg vg1 g2 g3 sum vb23 vbb gb_boost iref on fast vdd vss lna_core
 xpassive vdd vss dcg src sum g2 g3 gb vg1 vb23 vbb fast gb_boost bypass lna_passive
-xbuffer gb out vdd vss lna_buffer
-xwires src dcg g2 g3 sum gb vss lna_wires
+xbuffer gb buffer_drain buffer_peak out vdd vss lna_buffer
+* Lpk splits the buffer's drain capacitance from the mixer's
+xpeak buffer_drain buffer_peak coil l=1.4n
+xwires src dcg g2 g3 sum gb buffer_drain buffer_peak out vss lna_wires
 .ends lna

@@ -1,8 +1,9 @@
-* Each net outside the drawn core is taken as a 2 um Metal3 run over substrate
-* at about 0.1 fF/um, fringe included, over the length that a floorplan of the
-* core, its MIM capacitors and the coils would need. The extraction of
-* lna_core carries each net's part inside the core.
-.subckt lna_wires src dcg g2 g3 sum gb vss
+* Each net outside the drawn core and buffer is taken as a 2 um Metal3 run
+* over substrate at about 0.1 fF/um, fringe included, over the length that a
+* floorplan of the core, the buffer, their MIM capacitors and the coils would
+* need. The extractions of lna_core and lna_buffer carry each net's part
+* inside those blocks.
+.subckt lna_wires src dcg g2 g3 sum gb buffer_drain buffer_peak out vss
 * input node: L1, Lsh and Lg2 to the core's src port, 150 um
 Csrc src vss 15f
 * core's dcg port to Lp and Cc3, 100 um
@@ -13,7 +14,15 @@ Cg2 g2 vss 5f
 Cg3 g3 vss 3f
 * core's sum port to Lpl and Ls4, 100 um
 Csum sum vss 10f
-* Cc4 bottom plate to the buffer gate, 100 um, and a 30 um spur to Rfb, its
-* bypass switch and the gb fast-start devices beside it
-Cgb gb vss 13f
+* Cc4 bottom plate to the buffer's gb port, 80 um, and a 30 um spur to Rfb,
+* its bypass switch and the gb fast-start devices beside it. The run now
+* ends at the port on the buffer's south edge, 20 um short of the gate row
+* centre, because the extraction of lna_buffer carries the rest.
+Cgb gb vss 11f
+* buffer's drain and peak ports to the terminals of Lpk beside its east
+* edge, 50 um each
+Cbuffer_drain buffer_drain vss 5f
+Cbuffer_peak buffer_peak vss 5f
+* Co top plate to the mixer input, 50 um
+Cout out vss 5f
 .ends lna_wires

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 C {ipin.sym} -20 0 0 0 {name=p1 lab=gb}
+C {iopin.sym} 600 -30 0 0 {name=p5 lab=drain}
+C {iopin.sym} 600 30 0 0 {name=p6 lab=peak}
 C {opin.sym} 900 -30 0 0 {name=p2 lab=out}
 C {iopin.sym} 300 -30 0 0 {name=p3 lab=vdd}
 C {iopin.sym} 20 30 0 0 {name=p4 lab=vss}
@@ -20,13 +22,10 @@ T {120 ohm brings the gain at
 3.1 GHz up to 8 dB, because
 100 ohm left it near 7 dB.
 10 um wide for 0.33 mA per um.} 240 70 0 0 0.2 0.2 {}
-C {coil.sym} 600 0 0 0 {name=Lpk l=1.4n}
-C {lab_pin.sym} 600 -30 0 0 {name=l4 lab=drain}
-C {lab_pin.sym} 600 30 0 0 {name=l5 lab=peak}
-T {1.4 nH splits the drain and
-mixer capacitance. The band
-stays within 0.4 dB, and the
-peak is under 1 dB.} 540 70 0 0 0.2 0.2 {}
+T {Lpk (1.4 nH) is placed
+between drain and peak by
+the level above, as a
+lumped coil model.} 540 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Co model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 30 0 0 {name=l6 lab=peak}
 T {1.36 pF, over ten times the
