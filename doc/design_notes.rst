@@ -658,7 +658,8 @@ slow_hot_high_res  16.54    15.69    -9.47    -9.36    5.08     5.12     18.28  
 The lowest gain falls by 0.47 to 0.85 dB and the tone gain at 6.5 GHz by 1.2 to 1.4 dB. The rows keep their margins, the noise figure rises by at most 0.04 dB, and S11 at fast_cold_low_res, its thinnest corner, improves from -7.61 to -7.86 dB.
 At slow_hot_high_res an ngspice rerun of the extracted ac deck with the buffer's wiring capacitors removed read 16.06 dB against 15.69 dB, and the schematic buffer with the new wire loads read 16.62 dB. About 0.56 dB of the loss therefore comes from the extracted devices, with Mb simulated finger by finger, and 0.37 dB from the wiring. This split was taken at slow_hot_high_res only.
 In the ten mismatch samples at each corner the worst gain falls from 16.14 to 15.34 dB and the worst noise figure rises from 5.21 to 5.24 dB, both at slow_hot_high_res.
-At tt the model bench reads an IIP3 of -6.20 dBm against -6.34 dBm and a model gain error of 0.09 dB against 0.06 dB, and the pulse gain is 18.98 dB against 20.21 dB (``signoff sim signoff/lna.toml model pulse --corner tt``). The model, wake and pulse benches were not run at the other corners.
+At tt the model bench reads an IIP3 of -6.20 dBm against -6.34 dBm and a model gain error of 0.09 dB against 0.06 dB, and the pulse gain is 18.98 dB against 20.21 dB (``signoff sim signoff/lna.toml model pulse --corner tt``). The model and pulse benches were not run at the other corners.
+The wake bench at tt and slow_cold meets every row with the buffer extracted. The gain error at ready is 0.063 and 0.380 dB, against 0.061 and 0.359 dB in the wake-up table above, and ready comes at 88.52 and 88.75 ns. The two corners ran side by side in 15.8 minutes and 27.9 minutes of CPU between them, so slow_cold now takes a little over 15 minutes (``signoff sim signoff/lna.toml wake --corner tt,slow_cold``). The other corners were not run.
 Power is unchanged (16.46 mW at tt), and Rollett k rises by 0.04 to 0.12 at every corner.
 
 ``signoff run signoff/lna_buffer.toml`` judges the buffer alone, with the core and the other cells as schematics. drc, lvs and pex pass, the gain row reads 16.84 dB at slow_hot_high_res, the planted fault below is caught, and it ends in SIGNOFF PASS.

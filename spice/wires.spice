@@ -15,9 +15,9 @@ Cg3 g3 vss 3f
 * core's sum port to Lpl and Ls4, 100 um
 Csum sum vss 10f
 * Cc4 bottom plate to the buffer's gb port, 80 um, and a 30 um spur to Rfb,
-* its bypass switch and the gb fast-start devices beside it. The run now
-* ends at the port on the buffer's south edge, 20 um short of the gate row
-* centre, because the extraction of lna_buffer carries the rest.
+* its bypass switch and the gb fast-start devices beside it. The run stops at
+* the port on the buffer's south edge, 20 um short of the middle of the
+* buffer, because the extraction of lna_buffer carries the gate strap.
 Cgb gb vss 11f
 * buffer's drain and peak ports to the terminals of Lpk beside its east
 * edge, 50 um each

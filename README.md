@@ -83,6 +83,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the oper
 
 The core (M1, M2, M3, the mirrors and the replicas) and the buffer (Mb, Rb and Co) are drawn in Magic and extracted with their wiring capacitance. The match, the passives and the coils, Lpk among them, are simulated from their schematics, with the estimated wire loads of spice/wires.spice outside the two drawn blocks.
 The figures below, up to the layout plots, were made before the buffer was drawn, with its schematic in place, and have not been rerun since. Every extracted figure among them comes from `signoff run signoff/lna.toml`, with the core's layout as committed. The schematic figures come from `signoff sim signoff/lna.toml BENCH --corner CORNER --schematic` on the same circuit, where the core's own wiring is left out and only the loads outside it remain.
+The design notes (drawn buffer) give the rows of the ac, noise, sparam and tone benches at the five corners with the buffer as its schematic and extracted. The lowest gain falls by 0.47 to 0.85 dB and the noise figure rises by at most 0.04 dB.
 The corners are those of the specification's limits: tt (1.2 V, 27 C), fast_cold_low_res (ff, 1.32 V, -40 C, low-resistance, low-capacitance passives), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C, high-resistance passives) and slow_hot_high_res (ss, 1.08 V, 85 C, high-resistance resistors).
 fast_cold_low_res, where S11 is highest, took the place of the slow, hot corner with low-resistance passives, which is now one of the crossings.
 
