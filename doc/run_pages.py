@@ -146,11 +146,12 @@ def config_rows(path):
 
 
 def core_of(run):
-    if re.search(r"\blna_core\b", run.netlists):
-        return "the schematic core"
     if re.search(r"\d+ more", run.netlists):
-        raise PageError(f"signoff sim's line does not tell whether lna_core was extracted ({run.netlists})")
-    return "the extracted core"
+        raise PageError(f"signoff sim's line does not tell which cells were extracted ({run.netlists})")
+    drawn = [cell for cell in ("core", "buffer") if not re.search(rf"\blna_{cell}\b", run.netlists)]
+    if not drawn:
+        return "the schematic core and buffer"
+    return "the extracted " + " and ".join(drawn)
 
 
 # TEXT
@@ -233,7 +234,7 @@ def crossings_page(arguments):
 LNA at the corner crossings
 ===========================
 
-The crossings are the corners of signoff/crossings.toml, which includes signoff/lna.toml, so {core_of(runs[0])} is simulated with every other cell from its schematic.
+The crossings are the corners of signoff/crossings.toml, which includes signoff/lna.toml, so the runs take {core_of(runs[0])} with every other cell from its schematic.
 Each bench runs once at each crossing that ``make crossings`` gives it, with the fixed seed and no mismatch samples.
 The figures are the values that signoff wrote to values.csv in each run folder, and a figure printed twice with different digits is shown as a range.
 The margin is the least vds - vdsat of every mirror and RF device, and the currents are the drain currents of M1, M2, M3 and Mb, all from the tone bench before its tone starts.
@@ -401,7 +402,7 @@ def cancellation_page(arguments):
     config = "signoff/cancellation.toml"
     run = Run(arguments.run, ["noise", "ac", "cancellation"])
     run.require(config_rows(config))
-    if core_of(run) != "the schematic core":
+    if "extracted core" in core_of(run):
         raise PageError(f"signoff sim did not run the schematic core ({run.netlists})")
 
     points = []
@@ -439,7 +440,7 @@ We define the cancellation ratio as CR = gm2 D2 Rs / (gm3 D3 R1), so that the no
 To sweep it, the length of R1 in lna_passive (the parameter r1_length, nominally {NOMINAL_R1_UM:g} um) is set by ``signoff sim --at``, with its width kept at 4 um.
 Note that R1 also carries M1's drain current, so the sweep moves M1's drain bias and the gain of the M3 path along with CR, as it would in the circuit.
 
-The figures come from {core_of(run)} at {corners[0]}, with the estimated wire loads outside the core, and not from the extracted layout (signoff sim reported: {run.netlists}).
+The figures come from {core_of(run)} at {corners[0]}, with the estimated wire loads outside the drawn cells, and not from the extracted core (signoff sim reported: {run.netlists}).
 The core's devices are read by their schematic names, which the extracted netlist does not keep.
 
 - The cancellation bench reads R1 as the voltage across it over M1's drain current, and gm2 and gm3 as the model's own gm of M2 and M3, all at the operating point. D2, D3 and CR are taken at 6.5 GHz.
