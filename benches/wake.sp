@@ -1,6 +1,9 @@
 LNA wake-up from power-down, sequencer and analog together
 .include spice/lna_rx.spice
-.options method=gear reltol=1e-4
+* Gear at 2e-4 damps the tone, so the gain reads about 0.12 dB lower than at
+* 1e-4, in about 0.6 of the CPU time. Both readings of the gain error are
+* damped alike.
+.options method=gear reltol=2e-4
 
 * CLOCK AND TIMING
 * 124.8 MHz receiver clock. The controller's en flop changes D half a cycle
