@@ -924,6 +924,26 @@ The step limit outside the tone is 1 ns.
 With the core extracted and the held bypass the committed bench took 11.3 minutes of CPU at tt, 13.3 at fast_cold_low_res, 14.5 at slow_cold, 11.8 at fast_cold and 10.0 at slow_hot_high_res (``signoff sim signoff/lna.toml wake``, five corners at once, CPU time read from the process table on a machine shared with other runs). The bench has 45 minutes.
 The settled window lies 200 ns after the second ready. With the held bypass, a window 400 ns after it read the same gain error at slow_cold to 0.0001 dB and gb to 0.005 mV (``signoff sim signoff/lna.toml wake --corner slow_cold --schematic --at settle_time=200n,400n``).
 
+With the routed netlist and the drawn buffer the bench simulates 636 MOS of standard cells (59 cells, with eleven flops, seven hold delay cells and six clock buffers) beside the 652 MOS of the extracted core and buffer.
+At slow_cold it then took 23.1 minutes, against 14.5 with the Yosys netlist and the schematic buffer (``signoff sim signoff/lna.toml wake --corner slow_cold``, on a machine shared with the linearity runs).
+Gear at reltol 2e-4 took 14.5 minutes at the same corner, beside the crossing benches:
+
+==========  ==================  ==================
+reltol      1e-4                2e-4
+==========  ==================  ==================
+minutes     23.1                14.5
+ready_ns    89.0738             89.0777
+gain_long   18.0021             17.8782
+gain_short  18.0315             17.9087
+settled     18.3809             18.2541
+gain error  0.378782            0.375902
+pd_current  0.0120285           0.0120272
+==========  ==================  ==================
+
+- Each gain reads 0.12 to 0.13 dB lower at 2e-4, because gear damps the tone more with fewer steps a period. The wake_gain row is then judged on a figure that errs low.
+- The gain error moves by 0.003 dB, because the readings at ready and the settled one are damped alike.
+- The bench now runs at 2e-4.
+
 Bench and tool faults
 ---------------------
 
