@@ -117,7 +117,7 @@ clean:
 .PHONY: layout layout-plot
 layout: build/layout/lna_core.gds build/layout/lna_buffer.gds
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1

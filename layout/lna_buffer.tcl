@@ -14,42 +14,13 @@ set ring_margin 1.2     ;# ring centre past the outermost drawing
 set pitch [expr {$mb_length + 0.38}]
 
 # HELPERS
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc via {level x y} {
-    rect via$level [expr {$x - 0.105}] [expr {$y - 0.105}] [expr {$x + 0.105}] [expr {$y + 0.105}]
-    erase via$level
-    sg13g2::via${level}_draw
-}
+source layout/draw.tcl
 
 # via array over a whole box
 proc via_row {level x1 x2 y1 y2} {
     rect via$level $x1 $y1 $x2 $y2
     erase via$level
     sg13g2::via${level}_draw
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 proc tap {x1 y1 x2 y2} {

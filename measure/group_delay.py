@@ -5,6 +5,7 @@ import os
 import sys
 
 from touchstone import ConfigError, corner_names
+from wrdata import write_output
 
 # UWB CHANNELS
 # centre frequencies in Hz of the 499.2 MHz channels inside 3.1 to 10.6 GHz
@@ -176,16 +177,7 @@ def main(argv):
         print(f"group_delay: {error}", file=sys.stderr)
         return 1
 
-    if arguments.output is None:
-        sys.stdout.write(text)
-        return 0
-    try:
-        with open(arguments.output, "w") as handle:
-            handle.write(text)
-    except OSError as error:
-        print(f"group_delay: cannot write {arguments.output}: {error.strerror}", file=sys.stderr)
-        return 1
-    return 0
+    return write_output("group_delay", text, arguments.output)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import argparse
 import sys
 import tomllib
 
-from wrdata import TableError, complex_column, read_table, real_column
+from wrdata import TableError, complex_column, read_table, real_column, write_output
 
 PARAMETERS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 
@@ -102,16 +102,7 @@ def main(argv):
         print(f"touchstone: {error}", file=sys.stderr)
         return 1
 
-    if arguments.output is None:
-        sys.stdout.write(text)
-        return 0
-    try:
-        with open(arguments.output, "w") as handle:
-            handle.write(text)
-    except OSError as error:
-        print(f"touchstone: cannot write {arguments.output}: {error.strerror}", file=sys.stderr)
-        return 1
-    return 0
+    return write_output("touchstone", text, arguments.output)
 
 
 if __name__ == "__main__":

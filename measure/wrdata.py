@@ -64,3 +64,16 @@ def run_post_script(argv, program, table_name, figures_of):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def write_output(program, text, path):
+    if path is None:
+        sys.stdout.write(text)
+        return 0
+    try:
+        with open(path, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        print(f"{program}: cannot write {path}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
