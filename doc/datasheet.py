@@ -273,12 +273,22 @@ def outside(row, value):
     return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
 
-# The run judges every row that gates, so its word stands, and the figures must agree
-# with it. Stretch rows are only noted by the run, so they are judged here.
+# The run judges every row, so its word stands, and the figures must agree with it.
+# A stretch row's verdict is the word of its note in the spec check.
 def status_of(row, figures, report):
     missed = any(outside(row, value) for sample in figures.values() for value in sample)
     if row.get("stretch"):
-        return "stretch missed" if missed else "stretch met"
+        notes = [note for note in report["checks"]["spec"].get("notes", [])
+                 if note.startswith(f"stretch row {row['name']}, ")]
+        if len(notes) != 1:
+            raise DatasheetError(f"{REPORT}: no single note for stretch row {row['name']}")
+        words = notes[0].split(", ", 1)[1].split()[0]
+        if words not in ("met", "missed"):
+            raise DatasheetError(f"{REPORT}: the note for stretch row {row['name']} says neither met nor missed")
+        if (words == "missed") != missed:
+            raise DatasheetError(f"stretch row {row['name']}: the run notes it {words}, "
+                                 f"which the figures in {VALUES} do not give")
+        return f"stretch {words}"
     items = [item for item in report["checks"]["spec"]["items"] if item.get("name") == row["name"]]
     if len(items) != 1 or items[0].get("status") not in ("pass", "fail"):
         raise DatasheetError(f"{REPORT}: no single pass or fail for row {row['name']}")

@@ -136,7 +136,7 @@ The table gives each row before this release (commit e94ce10 with the new corner
 
 The model rows come from the Verilog-A model (model/lna.va), which the model bench (measure/model.py) fits at each corner to the extracted core's and the buffer's DC transfers and to the whole LNA's AC response and noise, and then runs.
 At tt the same bench runs a transistor two-tone of the whole circuit at 7.4 and 7.8 GHz, and the bench fails if the model ever reads more than 1 dB above it.
-`make linearity` runs the transistor two-tone at every corner (doc/linearity.rst), and `make sweeps` runs the model's IIP3 and compression across the band (doc/model_sweeps.rst). Neither was rerun for this release, so both records belong to the circuit before the power-down.
+`make linearity` runs the transistor two-tone at every corner (doc/linearity.rst), and `make sweeps` runs the model's IIP3 and compression across the band (doc/model_sweeps.rst). Both were rerun for this release through `signoff sim`, with the core and buffer extracted (commit 61c3905, whose circuit this release keeps).
 The planted fault tests/faults/buffer_feed_from_vg1.patch feeds the buffer's gate from M1's replica, and the iip3 row catches it at the cold and high-resistance corners.
 
 The input match lost 1.3 dB of S11 to the power-down (-6.66 dB at fast_cold_low_res, core extracted). About 0.27 dB came from the bypass switches, 0.24 dB from gb's fast-start devices in the core and 0.54 dB from gb's wiring into the drawn core.
@@ -156,7 +156,7 @@ The bias figures below come from the tone bench before its tone starts, in the s
 | slow_hot_high_res | 1.83 | 5.44 | 1.36 | 2.90 | 170 | MN4 | 13.4 |
 
 The specification judges power at tt only.
-`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. Every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are S11 at -8.48 dB (ss, 1.32 V, -40 C), the noise figure at 5.16 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.48 to 88.60 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
+`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. In the last run (commit 12a77df, core and buffer extracted, routed sequencer) every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are the lowest gain at 15.95 dB (ss, 1.08 V, 85 C, high-resistance passives), S11 at -8.64 dB (ss, 1.32 V, -40 C), the noise figure at 5.17 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.65 to 88.85 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
 What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, and the power-down current at ff, 1.32 V, 85 C.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
