@@ -661,6 +661,7 @@ In the ten mismatch samples at each corner the worst gain falls from 16.14 to 15
 At tt the model bench reads an IIP3 of -6.20 dBm against -6.34 dBm and a model gain error of 0.09 dB against 0.06 dB, and the pulse gain is 18.98 dB against 20.21 dB (``signoff sim signoff/lna.toml model pulse --corner tt``). The model and pulse benches were not run at the other corners.
 The wake bench at tt and slow_cold meets every row with the buffer extracted. The gain error at ready is 0.063 and 0.380 dB, against 0.061 and 0.359 dB in the wake-up table above, and ready comes at 88.52 and 88.75 ns. The two corners ran side by side in 15.8 minutes and 27.9 minutes of CPU between them, so slow_cold now takes a little over 15 minutes (``signoff sim signoff/lna.toml wake --corner tt,slow_cold``). The other corners were not run.
 Power is unchanged (16.46 mW at tt), and Rollett k rises by 0.04 to 0.12 at every corner.
+In the CI run of e13a3f4, with the routed sequencer as well, the model gain error reads 0.09, 0.07, 0.33, 0.49 and 0.14 dB at tt, fast_cold_low_res, slow_cold, fast_cold and slow_hot_high_res, against 0.06, 0.05, 0.03, 0.07 and 0.02 dB with the schematic buffer. The row is met against its 1 dB, and the cause at the cold corners has not been looked into.
 
 ``signoff run signoff/lna_buffer.toml`` judges the buffer alone, with the core and the other cells as schematics. drc, lvs and pex pass, the gain row reads 16.84 dB at slow_hot_high_res, the planted fault below is caught, and it ends in SIGNOFF PASS.
 Its fault (tests/faults/co_plates_swapped.patch) puts the out and peak ports on the wrong plates of Co. The core's layout fault reaches only a MOS gate, while this one checks the capacitor's plate order on the signal path, which is a known IHP trap and would move the bottom plate's capacitance onto the mixer input.
