@@ -945,6 +945,114 @@ pd_current  0.0120285           0.0120272
 - The gain error moves by 0.003 dB, because the readings at ready and the settled one are damped alike.
 - The bench now runs at 2e-4.
 
+Bias branch current
+-------------------
+
+The PMOS outputs and their replicas run at about a third of their former current, so the bias branches draw 0.42 mA instead of 0.92 mA at tt.
+Each replica keeps its former current density and the 2 um fingers of the RF devices, so vg1, vb23 and vbb, and with them the RF currents, stay where they were at every corner.
+The MP2 diode branch keeps its 100 uA, because vbp must come down from vdd quickly at the start of a wake-up (see the attempts below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before
+     - now
+   * - MP4, MR1, R1
+     - 520/1 um (40 fingers), 6 um (3 fingers), 50 ohm, 232 uA
+     - 172.9/1 um (14 fingers), 2 um (1 finger), 150 ohm, 77 uA
+   * - MP6, MR2
+     - 640/1 um (50 fingers), 10 um (5 fingers), 287 uA
+     - 256/1 um (20 fingers), 4 um (2 fingers), 115 uA
+   * - MP8, MR3
+     - 640/1 um (50 fingers), 16 um (8 fingers), 288 uA
+     - 239.4/1 um (20 fingers), 6 um (3 fingers), 108 uA
+   * - MPF4, MRF1, RF1, MNS4
+     - 320/0.5 um, 6 um, 50 ohm, 30 um
+     - 533.4/0.5 um, 10 um, 30 ohm, 48 um
+   * - MPF6, MRF2, MNS6
+     - 390/0.5 um, 10 um, 30 um
+     - 624/0.5 um, 16 um, 48 um
+
+- R1 scales with MR1, so the replica still copies the DC drop of Lsh (24 times its 6.3 ohm).
+- At the plain third and 3/8, MP4 and MP8 gave M1 and Mb 0.18 and 0.21 % more current (2.0099 and 3.2542 mA at tt, schematic), because their narrower fingers (12.38 and 12 um against 13 and 12.8 um) carry a little more per um. They are 0.23 and 0.25 % narrower for it.
+- The fast start keeps its former totals. While fast is high, MPF4 and MPF6 add five and four times the new MP4 and MP6 into MRF1 and MRF2 at the replicas' density, so Cg is still charged from about 0.46 mA and vb23 from 0.57 mA. MNS4 and MNS6 grew with them to keep their drop. These currents flow only during fast.
+- MPF8 is unchanged, because its current is set against MRF3 in lna_passive. vbb is now charged from 0.40 mA during fast (MP8 with MPF8) instead of 0.58 mA, and MR3 recovers gb from the summing node's step during HOLD with 3/8 of its former gm. This is why gb is further from its final value at ready than before.
+- Two gaps in rows N1 and N3 of the layout script keep the channel risers clear of the vb23 and vbb drops, which moved with the shorter MP6 and MR3.
+
+Attempts that did not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was run at slow_cold on the schematic core, in a private copy of the wake deck that stops at the first ready and writes the bias nodes (not committed).
+The table gives vbp 20 ns after on rises, vg1 when fast falls, and vg1 and gb when bypass falls, 8 ns before ready, in mV.
+The settled values there are about 573.5 mV on vbp, 750 mV on vg1 and 665 mV on gb.
+
+==========================================================  ============  =============  ===========  ==========
+design (schematic, slow_cold)                               vbp, 20 ns    vg1, fast off  vg1, bypass  gb, bypass
+==========================================================  ============  =============  ===========  ==========
+before                                                      605.8         699.1          748.2        660.3
+B: fast start as before, MR3 three fingers, MP2 at 50 uA    603.9         543.4          710.5        642.0
+E: B with the fast start at its former totals, MR3 four     614.4         632.7          721.8        632.9
+H: as built, with MP2 at 70 uA                              600.5         709.7          740.6        648.6
+F: as built, with MR3 at two fingers (MP8 160 um)           580.7         730.8          744.7        653.1
+as built, before the trim of MP4 and MP8                     582.6         730.5          744.6        656.9
+==========================================================  ============  =============  ===========  ==========
+
+- B halved the MP2 branch as well (MN3, MN4 and MN5 at 5 fingers, MP2 at 120 um, MNE at 15 um) and drew 15.80 mW at tt with the core extracted, with every margin as before. The full wake bench read a gain error of 1.18 dB at slow_cold (``signoff sim signoff/lna.toml wake --corner slow_cold --schematic``), with vg1 23 mV, g3 24 mV and gb 20 mV low at ready. MP4 and MPF4 gave Cg only 0.31 mA, so vg1 was still 207 mV low when fast fell, and MR1 at a third of its gm could not close that in HOLD.
+- E brought vg1 closer but not enough. With MP2 at 50 uA, iref rose less as on rose (656 against 670 mV before, at 20 ns), MNB sank less, and vbp came down from vdd more slowly, so every mirror started late. H shows the same at 70 uA. The MP2 branch was therefore left at 100 uA.
+- F saves 36 uA more than the design as built, but gb was 11.7 mV low when bypass fell against 7.9 mV with three fingers.
+- C, the outputs alone with MR3 at two fingers, stopped the wake deck with 'timestep too small' on iref at 21 ns, and so did the design before and F at reltol 2e-4. Those two rows were run at reltol 1e-4. The other rows, and every run of the committed bench below, ran at 2e-4.
+
+With the outputs alone at a third, 0.4 and 3/8 (B's outputs with the MP2 branch as before), the tone bench read 15.865 mW at tt, a saving of 0.496 mA, because M1 and Mb took 0.18 and 0.21 % more current. The trim of MP4 and MP8 above gives that back.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/lna.toml`` with the core extracted, tone and ac at each corner shown, wake at slow_cold and fast_cold_low_res, on a clean tree of commit 0c29200 (before) and on this change (now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - power at tt (mW)
+     - 16.461
+     - 15.852
+   * - supply current at tt (mA)
+     - 13.717
+     - 13.210
+   * - M1, M2, M3 and Mb at tt (mA)
+     - 2.0063, 6.0308, 1.5077, 3.2475
+     - 2.0059, 6.0308, 1.5077, 3.2484
+   * - M1, M2, M3 and Mb at slow_hot_high_res (mA)
+     - 1.8273, 5.4437, 1.3609, 2.8968
+     - 1.8265, 5.4436, 1.3609, 2.8969
+   * - M1, M2, M3 and Mb at slow_cold (mA)
+     - 1.7861, 5.2657, 1.3164, 2.7909
+     - 1.7860, 5.2656, 1.3164, 2.7918
+   * - lowest vds - vdsat at tt, slow_hot_high_res and slow_cold (mV)
+     - 228.07 (MN2), 170.25 (MN4), 215.40 (MP4)
+     - 228.07 (MN2), 170.25 (MN4), 215.37 (MP4)
+   * - lowest gain and lowest of ten mismatch samples, slow_hot_high_res (dB)
+     - 15.694, 15.337
+     - 15.699, 15.377
+   * - wake at slow_cold: ready (ns), gain error (dB), gb at ready (mV), vdd current in power-down (uA)
+     - 89.08, 0.376, -8.0, 0.012
+     - 89.08, 0.519, -10.7, 0.015
+   * - wake at fast_cold_low_res: ready (ns), gain error (dB), gb at ready (mV), vdd current in power-down (uA)
+     - 88.53, 0.144, -3.2, 0.019
+     - 88.53, 0.292, -6.3, 0.021
+   * - extracted core: size (um), MOS
+     - 103.6 by 133.7 (13852 um^2), 572
+     - 113.9 by 132.9 (15134 um^2), 528
+
+- The wake figures before are those of the CI run of e13a3f4 in the README, whose circuit is unchanged up to this change. Every other figure before was run here.
+- At slow_cold vg1 is 4.9 mV, g3 5.4 mV and gb 10.7 mV low at ready (after the long power-down), and the gain error rose from 0.376 to 0.519 dB against the 1 dB limit. On the schematic it reads 0.334 dB, with gb 8.2 mV low.
+- At fast_cold_low_res the gain error rose from 0.144 to 0.292 dB, with vg1 3.7 mV and gb 6.3 mV low at ready. The wake bench was not run at tt, fast_cold or slow_hot_high_res.
+- The mismatch samples draw new devices, so the two sets are not the same draws. The sigma of the lowest gain is 0.18 dB now.
+- ``signoff run signoff/lna_core.toml`` passes DRC, LVS and the core's noise row.
+
 Bench and tool faults
 ---------------------
 

@@ -20,17 +20,17 @@ set size {
     MNR4 {nmos 4 0.13 2}
     MNR5 {nmos 4 0.13 2}
     MNR6 {nmos 4 0.13 2}
-    MNS4 {nmos 30 0.13 10}
-    MNS6 {nmos 30 0.13 10}
+    MNS4 {nmos 48 0.13 16}
+    MNS6 {nmos 48 0.13 16}
     MP2 {pmos 240 1 20}
-    MP4 {pmos 520 1 40}
-    MP6 {pmos 640 1 50}
-    MP8 {pmos 640 1 50}
+    MP4 {pmos 172.9 1 14}
+    MP6 {pmos 256 1 20}
+    MP8 {pmos 239.4 1 20}
     MPB {pmos 640 0.5 50}
     MPBS {pmos 10 0.13 2}
-    MPF4 {pmos 320 0.5 25}
+    MPF4 {pmos 533.4 0.5 42}
     MPS4 {pmos 20 0.13 4}
-    MPF6 {pmos 390 0.5 30}
+    MPF6 {pmos 624 0.5 48}
     MPS6 {pmos 20 0.13 4}
     MPF8 {pmos 390 0.5 30}
     MPU {pmos 2 0.13 1}
@@ -40,16 +40,16 @@ set size {
     MPR4 {pmos 8 0.13 2}
     MPR5 {pmos 8 0.13 2}
     MPR6 {pmos 8 0.13 2}
-    MR1 {nmos 6 0.13 3}
-    MR2 {nmos 10 0.13 5}
-    MR3 {nmos 16 0.13 8}
-    MRF1 {nmos 6 0.13 3}
-    MRF2 {nmos 10 0.13 5}
+    MR1 {nmos 2 0.13 1}
+    MR2 {nmos 4 0.13 2}
+    MR3 {nmos 6 0.13 3}
+    MRF1 {nmos 10 0.13 5}
+    MRF2 {nmos 16 0.13 8}
     M1 {nmos 48 0.13 24}
     M2 {nmos 192 0.13 96}
     M3 {nmos 48 0.13 24}
-    R1 {rppd 20 3.6}
-    RF1 {rppd 20 3.6}
+    R1 {rppd 6.665 3.6}
+    RF1 {rppd 33.325 3.6}
     XCK {cmim 17 17}
 }
 lassign [lrange [dict get $size R1] 1 2] r1_width r1_length
@@ -591,7 +591,10 @@ while {$start < [llength $order]} {
 set all [llength $order]
 set dev(ROW) [dict create x0 $row_x0 pitch $pitch nf $all w 2.0 l 0.13 yc $yc]
 
-device MR2 0.0 $yc bottom "" "" {viadrn +30 viasrc -30}
+# the generator's drain stripes are the odd ones, and vss takes the parity
+# that lands on the dummy's outer diffusion
+set mr2_vias [expr {$mr2_fingers % 2 ? {viadrn +30 viasrc -30} : {viadrn -30 viasrc +30}}]
+device MR2 0.0 $yc bottom "" "" $mr2_vias
 device MR3 [stripe ROW $all] $yc bottom "" "" {viadrn -30 viasrc +30}
 
 # vss up, sum down
@@ -686,11 +689,11 @@ plan_row N1 C vss top top {
     {MRF1 vg1 deg_fast vg1} {RF1 rf1_src deg_fast}
     {MNU1 vg1 vss onb} {MNU2 vb23 vss onb} {MNU3 vbb vss onb}
     {MNS4 rf1_src vss fast_i} {MRF2 vb23 rf2_src vb23} {MNS6 rf2_src vss fast_i}
-    {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
+    0.6 {MNR1 onb vss on} {MNR2 on_i vss onb} {MNR3 fast_n vss fast}
     {MNR4 fast_i vss fast_n} {MNR5 fastb vss fast_i} {MNR6 fast_k vss fastb}
 }
 plan_row N3 C vss bottom top {
-    {MN3 in_mid in_src iref} {MN5 in_src vss on_i} {MN4 vbp in_mid iref}
+    {MN3 in_mid in_src iref} {MN5 in_src vss on_i} {MN4 vbp in_mid iref} 0.9
     {MN2 iref ref_mid iref} {MN1 ref_mid ref_src iref} {MN6 ref_src vss vdd}
     1.0 {MNB boost boost_src iref} {MNBS boost_src vss fast_i}
     {MND fast_i fast_i iref} {MNE on_i on_i iref}

@@ -52,48 +52,48 @@ C {lab_pin.sym} 620 -210 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -240 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -240 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {100 uA diode, 10 um fingers at 0.42 uA/um keep VDSAT near 0.17 V} 690 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=1u w=520u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP4 l=1u w=172.9u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 90 0 1 {name=l38 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 580 60 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 60 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {2.6 x MP2, about 230 uA into MR1} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=1u w=640u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 77 uA into MR1, a third of 520 um less 0.23 % for the narrower fingers} 690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MP6 l=1u w=256u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -210 0 1 {name=l46 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1280 -240 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -240 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {3.2 x MP2, about 280 uA into MR2} 1390 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=1u w=640u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 115 uA into MR2, 0.4 of 640 um, as MR2 went from five fingers to two} 1390 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP8 l=1u w=239.4u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 90 0 1 {name=l54 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 0 {name=l55 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 60 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {3.2 x MP2, about 280 uA into MR3} 1390 40 0 0 0.25 0.25 {}
+T {about 108 uA into MR3, 3/8 of 640 um less 0.25 % for the narrower fingers} 1390 40 0 0 0.25 0.25 {}
 T {REPLICAS} 600 400 0 0 0.4 0.4 {}
 T {The RF devices run about 10 % above the plain ratio at tt, because their drains sit 0.2 to 0.3 V above the diodes. The PMOS units are trimmed for it.} 600 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=MR1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l61 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 590 0 1 {name=l62 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 580 560 0 0 {name=l63 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 560 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {1/8 of M1, 0.78 um2} 690 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R1 w=20e-6 l=3.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1/24 of M1, one finger, 0.26 um2} 690 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=R1 w=6.665e-6 l=3.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 670 0 1 {name=l65 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 600 730 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {50 ohm, 8 x the 6.3 ohm DC resistance of Lsh} 690 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=MR2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {150 ohm, 24 x the 6.3 ohm DC resistance of Lsh} 690 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=MR2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 1 {name=l67 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 590 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 560 0 0 {name=l69 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} 1320 560 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {shared by M2 and M3, 1/19.2 of M2, 1.3 um2} 1390 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MR3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shared by M2 and M3, 1/48 of M2, 0.52 um2} 1390 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MR3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 1 {name=l71 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1320 730 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 700 0 0 {name=l73 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1320 700 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {1/10 of the buffer device} 1390 680 0 0 0.25 0.25 {}
+T {three fingers at the former density, so vbb holds} 1390 680 0 0 0.25 0.25 {}
 T {RF DEVICES} 2000 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -420 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -450 0 1 {name=l75 sig_type=std_logic lab=dcg}
@@ -217,23 +217,23 @@ C {lab_pin.sym} -1780 570 0 1 {name=l168 sig_type=std_logic lab=boost_src}
 C {lab_pin.sym} -1820 600 0 0 {name=l169 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 630 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 600 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 760 0 0 {name=MPF4 l=0.5u w=320u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 760 0 0 {name=MPF4 l=0.5u w=533.4u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 730 0 1 {name=l400 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 760 0 0 {name=l401 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 790 0 1 {name=l402 sig_type=std_logic lab=x4}
 C {lab_pin.sym} -1780 760 0 1 {name=l403 sig_type=std_logic lab=vdd}
-T {doubles MP4 while fast is high, so Cg charges in time} -1710 740 0 0 0.25 0.25 {}
+T {five times MP4 while fast is high, so Cg still charges from about 0.46 mA} -1710 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 880 0 0 {name=MPS4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 850 0 1 {name=l404 sig_type=std_logic lab=x4}
 C {lab_pin.sym} -1820 880 0 0 {name=l405 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} -1780 910 0 1 {name=l406 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} -1780 880 0 1 {name=l407 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1000 0 0 {name=MPF6 l=0.5u w=390u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1000 0 0 {name=MPF6 l=0.5u w=624u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 970 0 1 {name=l408 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1000 0 0 {name=l409 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 1030 0 1 {name=l410 sig_type=std_logic lab=x6}
 C {lab_pin.sym} -1780 1000 0 1 {name=l411 sig_type=std_logic lab=vdd}
-T {doubles MP6 while fast is high} -1710 980 0 0 0.25 0.25 {}
+T {four times MP6 while fast is high, about 0.57 mA in all} -1710 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 1120 0 0 {name=MPS6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1780 1090 0 1 {name=l412 sig_type=std_logic lab=x6}
 C {lab_pin.sym} -1820 1120 0 0 {name=l413 sig_type=std_logic lab=fastb}
@@ -244,28 +244,28 @@ C {lab_pin.sym} -1780 1210 0 1 {name=l416 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1820 1240 0 0 {name=l417 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1780 1270 0 1 {name=l418 sig_type=std_logic lab=gb_boost}
 C {lab_pin.sym} -1780 1240 0 1 {name=l419 sig_type=std_logic lab=vdd}
-T {half of MP8 again, into gb through MPS8 in lna_passive while fast is high} -1710 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1480 0 0 {name=MRF1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 0.29 mA into gb through MPS8 in lna_passive while fast is high, MRF3 at MR3's density} -1710 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1480 0 0 {name=MRF1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1450 0 1 {name=l424 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} -1820 1480 0 0 {name=l425 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} -1780 1510 0 1 {name=l426 sig_type=std_logic lab=deg_fast}
 C {lab_pin.sym} -1780 1480 0 1 {name=l427 sig_type=std_logic lab=vss}
-T {second MR1 for the doubled current} -1710 1460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -1780 1600 0 0 {name=RF1 w=20e-6 l=3.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {five MR1 fingers for MPF4's current, RF1 a fifth of R1} -1710 1460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -1780 1600 0 0 {name=RF1 w=33.325e-6 l=3.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1780 1570 0 1 {name=l428 sig_type=std_logic lab=deg_fast}
 C {lab_pin.sym} -1780 1630 0 1 {name=l429 sig_type=std_logic lab=rf1_src}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1720 0 0 {name=MNS4 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1720 0 0 {name=MNS4 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1690 0 1 {name=l430 sig_type=std_logic lab=rf1_src}
 C {lab_pin.sym} -1820 1720 0 0 {name=l431 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 1750 0 1 {name=l432 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1780 1720 0 1 {name=l433 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1840 0 0 {name=MRF2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1840 0 0 {name=MRF2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1810 0 1 {name=l434 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} -1820 1840 0 0 {name=l435 sig_type=std_logic lab=vb23}
 C {lab_pin.sym} -1780 1870 0 1 {name=l436 sig_type=std_logic lab=rf2_src}
 C {lab_pin.sym} -1780 1840 0 1 {name=l437 sig_type=std_logic lab=vss}
-T {second MR2} -1710 1820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1960 0 0 {name=MNS6 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four times MR2 for MPF6's current} -1710 1820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1960 0 0 {name=MNS6 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1780 1930 0 1 {name=l438 sig_type=std_logic lab=rf2_src}
 C {lab_pin.sym} -1820 1960 0 0 {name=l439 sig_type=std_logic lab=fast_i}
 C {lab_pin.sym} -1780 1990 0 1 {name=l440 sig_type=std_logic lab=vss}
