@@ -3,7 +3,7 @@ CELLS := lna_core lna_passive lna_match lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SWEEP_CONFIGS := signoff/crossings.toml signoff/linearity.toml signoff/cancellation.toml
 CONFIGS := $(filter-out %.limits.toml $(SWEEP_CONFIGS),$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tone pulse model wake logic flow
+BENCHES := ac noise sparam tone pulse blocker model wake logic flow
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3

@@ -166,6 +166,21 @@ The bias figures below come from the tone bench before its tone starts, in the s
 | slow_hot_high_res | 1.83 | 5.44 | 1.36 | 2.90 | 170 | MN4 | 13.4 |
 
 The specification judges power at tt only.
+
+The blocker bench (benches/blocker.sp) reads the gain of a -40 dBm signal under a blocker stepped from -29 to -14 dBm in 3 dB, a 2.4 GHz blocker beside a 6.4 GHz signal and a 5.6 GHz blocker beside 8.0 GHz. measure/blocker.py interpolates the blocker level that lowers the gain by 1 dB between the two levels around it.
+The coupling capacitors and Co are precharged to the shift that each blocker level makes, because their feeds would otherwise take some 100 ns of transient a level to settle. At tt, windows up to 40 ns read the same gain within 0.002 dB.
+Its two stretch rows in signoff/lna.toml (at least -10 and -15 dBm) gate nothing and are there so that signoff runs and prints the bench at every corner.
+The figures below come from `signoff sim signoff/lna.toml blocker` at each corner on the circuit of commit 0c29200, with the core and the buffer extracted. They were not taken from a CI run.
+
+| corner | 2.4 GHz blocker for 1 dB (dBm) | 5.6 GHz blocker for 1 dB (dBm) | gain at 6.4 GHz (dB) | gain at 8.0 GHz (dB) | run time (min) |
+|---|---|---|---|---|---|
+| tt | -19.40 | -18.08 | 18.89 | 17.88 | 4.1 |
+| fast_cold_low_res | -19.94 | -18.76 | 20.32 | 19.42 | 4.9 |
+| slow_cold | -20.78 | -19.25 | 18.60 | 17.49 | 3.9 |
+| fast_cold | -21.48 | -19.27 | 20.48 | 19.38 | 5.4 |
+| slow_hot_high_res | -18.77 | -17.64 | 17.10 | 16.00 | 3.9 |
+
+Both stretch rows are missed at every corner, by 8.8 to 11.5 dB for the 2.4 GHz blocker and by 2.6 to 4.3 dB for the 5.6 GHz blocker.
 `make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. In the last run (commit 12a77df, core and buffer extracted, routed sequencer) every row is met at every crossing but power, which the specification judges at tt alone (19.95 mW at ff, 1.32 V, 85 C). The thinnest margins there are the lowest gain at 15.95 dB (ss, 1.08 V, 85 C, high-resistance passives), S11 at -8.64 dB (ss, 1.32 V, -40 C), the noise figure at 5.17 dB (the slow, hot corner with low-resistance passives) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.65 to 88.85 ns, gain error at most 0.163 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.57 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
 What is still open against the specification is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, and the power-down current at ff, 1.32 V, 85 C.
 
@@ -244,9 +259,9 @@ The project needs these on PATH or under PDK_ROOT:
 | rtl/ | the power-down sequencer (lna_seq) |
 | tb/ | the sequencer's self-checking bench with its model of the analog wake-up, its reset test, the script that runs both, and the flow bench that times the routed sequencer |
 | flow/ | the sequencer's configuration, SDC, power grid, tracks and post-CTS repair for the stock OpenROAD flow |
-| benches/ | ngspice testbenches ac, noise, sparam, tone and pulse, the transistor two-tone, and the block decks that the model is fitted from |
+| benches/ | ngspice testbenches ac, noise, sparam, tone, pulse and blocker, the transistor two-tone, and the block decks that the model is fitted from |
 | model/ | the Verilog-A model, compiled by `make model` with OpenVAF into build/model/lna.osdi |
-| measure/ | post-processing of the noise, S-parameter and tone benches, the IIP3 extraction, the model fit and its bench, and the Touchstone writer |
+| measure/ | post-processing of the noise, S-parameter, tone and blocker benches, the IIP3 extraction, the model fit and its bench, and the Touchstone writer |
 | scripts/ | the sequencer's run of the stock flow and the conversion of its routed netlist to a SPICE subcircuit |
 | signoff/ | signoff configurations for the whole LNA and the core, copies of the locked limits, the pending list, and the configurations that `make crossings`, `make linearity` and `make cancellation` run outside CI |
 | tests/ | pytest known-answer cases for the measurement scripts, and the planted faults |
