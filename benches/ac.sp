@@ -36,6 +36,7 @@ meas ac gain_min_db min gain_db from=3.1e9 to=10.6e9
 meas ac gain_max_db max gain_db from=3.1e9 to=10.6e9
 meas ac gain_6g5_db find gain_db at=6.5e9
 meas ac s11_max_db max s11_db from=3.1e9 to=10.6e9
+let gain_ripple_db = gain_max_db - gain_min_db
 set wr_singlescale
 set wr_vecnames
 wrdata ac.dat gain_db s11_db
@@ -63,6 +64,7 @@ echo "gain_min_db = $&gain_min_db"
 echo "gain_max_db = $&gain_max_db"
 echo "gain_6g5_db = $&gain_6g5_db"
 echo "s11_max_db = $&s11_max_db"
+echo "gain_ripple_db = $&gain_ripple_db"
 echo "d2_min = $&d2_min"
 echo "d3_min = $&d3_min"
 echo "dcg_resp_10g6 = $&dcg_resp_10g6"

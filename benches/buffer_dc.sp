@@ -1,6 +1,7 @@
 Buffer DC transfer around its gate bias
 .include header.spice
 .include cells.spice
+.include spice/lna.spice
 .include model_bias.spice
 
 Vdd vdd 0 {vdd}
@@ -9,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vx x 0 dc 0
 Bgb gb 0 v = {bias_gb} + v(x)
 xbuffer gb drain peak out vdd 0 lna_buffer
-xpeak drain peak coil l=1.4n
+xpeak drain peak coil l={lpk}
 Cmix out 0 100f
 Rmix out 0 2k
 

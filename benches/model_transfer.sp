@@ -27,7 +27,7 @@ xmatch_t rfin_t src_t 0 lna_match
 xcore_t src_t dcg_t vg1_t g2_t g3_t sum_t vb23_t vbb_t gb_boost_t iref_t vdd 0 vdd 0 lna_core
 xpassive_t vdd 0 dcg_t src_t sum_t g2_t g3_t gb_t vg1_t vb23_t vbb_t 0 gb_boost_t 0 lna_passive
 xbuffer_t gb_t buffer_drain_t buffer_peak_t out_t vdd 0 lna_buffer
-xpeak_t buffer_drain_t buffer_peak_t coil l=1.4n
+xpeak_t buffer_drain_t buffer_peak_t coil l={lpk}
 xwires_t src_t dcg_t g2_t g3_t sum_t gb_t buffer_drain_t buffer_peak_t out_t 0 lna_wires
 Cmix_t out_t 0 100f
 Rmix_t out_t 0 2k

@@ -1,9 +1,9 @@
 # DEVICE SIZES
-set mb_fingers 80
+set mb_fingers 56
 set mb_finger_width 2.0
 set mb_length 0.13
 set rb_width 10.0
-set rb_length 4.4
+set rb_length 2.5
 set co_side 30.0
 
 # SPACINGS

@@ -30,6 +30,8 @@ COMPRESSION_LEVELS = numpy.arange(-30.0, 6.0, 1.0)
 BAND_PAIRS = [(3.1e9 + 0.5e9 * step, 3.5e9 + 0.5e9 * step) for step in range(15)] + [(10.2e9, 10.6e9)]
 TRANSISTOR_MARGIN = 1.0                 # dB the model may read above the transistor two-tone
 MIXER = (2e3, 100e-15)
+OUTPUT_TONE_CURRENTS = (0.5e-3, 0.8891e-3)  # A per tone into the sum node, as in output_tone.sp
+OUTPUT_TONE_PAIRS = {"low_band": (3.2e9, 3.6e9), "high_band": (7.4e9, 7.8e9)}
 
 SETTLE = 2e-9
 WINDOW = 10e-9
@@ -106,12 +108,15 @@ def fit(folder):
                             real_column(*core, "core_current", "core_dc.dat"), SPAN)
     _, b = model_fit.taylor(real_column(*buffer, "v-sweep", "buffer_dc.dat"),
                             real_column(*buffer, "buffer_current", "buffer_dc.dat"), SPAN)
+    buffer_dc_b3 = b[2]
 
     # The current driven into the sum node gives its transimpedance to the
     # buffer gate. The core is driven by src, and the rest of the driven gate
     # response is the ratio of the RF transconductance to the DC fit's.
     transimpedance = column["v(gb_t)"]
     numerator, denominator, error = model_fit.rational(frequency, transimpedance, *ZT_ORDER)
+    b3, b3_shelf, shelf_bound, (b3_low_band, b3_high_band) = output_cubic(folder, b[0], frequency, transimpedance)
+    b = (b[0], b[1], b3)
     if error > ZT_ERROR:
         raise FitError(f"the sum-to-gate response fits to {error:.3f} of its peak, more than {ZT_ERROR}")
     rin = model_fit.input_resistance(at_frequency(frequency, rfin, CENTRE))
@@ -132,18 +137,50 @@ def fit(folder):
         "fnorm": model_fit.FNORM,
         **{f"n{power}": value for power, value in enumerate(numerator)},
         **{f"d{power}": value for power, value in enumerate(denominator) if power > 0},
-        "b1": b[0], "b2": b[1], "b3": b[2],
+        "b1": b[0], "b2": b[1], "b3": b[2], "b3_shelf": b3_shelf, "fshelf": model_fit.FSHELF,
         "rout": rout, "cout": cout,
     }
     checks = {
         "gain_transistor_db": 20 * math.log10(abs(at_frequency(frequency, out, CENTRE))),
         "nf_transistor_db": 10 * math.log10(noise_factor),
         "fit_transimpedance_error": error,
+        "buffer_b3_dc": buffer_dc_b3,
+        "output_b3_low_band": b3_low_band,
+        "output_b3_high_band": b3_high_band,
+        "output_shelf_at_bound": int(shelf_bound),
         "fit_drive_error_db": drive_error,
         "fit_rf_ratio_error_db": ratio_error,
         "fit_output_error_db": output_error,
     }
     return parameters, checks
+
+
+def output_cubic(folder, b1, frequency, transimpedance):
+    # The sum node's drain junctions and the buffer gate's own harmonics
+    # swing at RF, where a DC sweep never sees them, so the output stage's
+    # cubic comes from tones driven into the sum node of the whole circuit,
+    # at both ends of the band. It is held as the buffer's b3 behind the
+    # fitted transimpedance, on a gate voltage shaped by a shelf that gives
+    # the two ends their measured cubics.
+    run_deck(folder, "output_tone.sp")
+    header, rows = read_table(folder / "output_ac.dat")
+    ac_frequency = real_column(header, rows, "frequency", "output_ac.dat")
+    output = numpy.abs(complex_column(header, rows, "v(out)", "output_ac.dat"))
+    cubics = []
+    for band, (first, second) in OUTPUT_TONE_PAIRS.items():
+        tables = [(folder / f"output_{band}_low.dat", 20 * math.log10(OUTPUT_TONE_CURRENTS[0])),
+                  (folder / f"output_{band}_high.dat", 20 * math.log10(OUTPUT_TONE_CURRENTS[1]))]
+        products = iip3.figures(tables, first, second, start=5e-9)
+        lower = products["iip3_lower_dbm"] - model_fit.network_tilt_db(
+            at_frequency(ac_frequency, output, first), at_frequency(ac_frequency, output, 2 * first - second))
+        upper = products["iip3_upper_dbm"] - model_fit.network_tilt_db(
+            at_frequency(ac_frequency, output, second), at_frequency(ac_frequency, output, 2 * second - first))
+        gate = 10 ** ((lower + upper) / 40) * numpy.mean(
+            [abs(at_frequency(frequency, transimpedance, tone)) for tone in (first, second)])
+        cubics.append(model_fit.cubic_from_intercept(gate, b1, compressive=products["fundamental_slope"] < 1))
+    centres = [sum(pair) / 2 for pair in OUTPUT_TONE_PAIRS.values()]
+    b3, shelf, bound = model_fit.cubic_shelf(cubics[0], cubics[1], centres[0], centres[1], model_fit.FSHELF)
+    return b3, shelf, bound, cubics
 
 
 def model_card(parameters):

@@ -5,6 +5,7 @@ import numpy
 from nf import BOLTZMANN, RS, T0
 
 FNORM = 10e9
+FSHELF = 5.73e9                          # the band's geometric centre
 
 
 class FitError(Exception):
@@ -113,6 +114,58 @@ def output_network(frequency, impedance, load_resistance, load_capacitance):
     if best is None:
         raise FitError("no positive Rout and Cout reach the buffer's output impedance")
     return best
+
+
+def network_tilt_db(fundamental, product):
+    # 10 log of the output network's gain at a fundamental over its gain at
+    # the product, which an intercept read at the output carries
+    if not fundamental > 0 or not product > 0:
+        raise FitError("the output network has no gain at a tone or its product")
+    return 10 * math.log10(fundamental / product)
+
+
+def cubic_from_intercept(amplitude, linear, compressive):
+    # For i = b1 v + b3 v^3 the two-tone intercept is at a gate amplitude A
+    # with A^2 = 4 |b1| / (3 |b3|). A compressive cubic opposes b1.
+    if not amplitude > 0:
+        raise FitError(f"intercept amplitude {amplitude:.4g} V is not positive")
+    magnitude = 4 * abs(linear) / (3 * amplitude ** 2)
+    return -math.copysign(magnitude, linear) if compressive else math.copysign(magnitude, linear)
+
+
+def shelf_gain(ratio, frequency, corner):
+    # |H| of H(s) = (ratio + s/wc) / (1 + s/wc)
+    x = frequency / corner
+    return math.hypot(ratio, x) / math.hypot(1, x)
+
+
+def cubic_shelf(low_cubic, high_cubic, low_frequency, high_frequency, corner):
+    # The cubic acts on the gate voltage through H(s), so a cubic measured
+    # near f reads b3 |H(f)|^3. Returns b3, which gives the high end its
+    # measured cubic, and the shelf's ratio that comes nearest to the low
+    # end's. A low-end cubic of the other sign or out of reach takes the
+    # ratio's bound, and the third value says so.
+    if high_cubic == 0:
+        raise FitError("the output stage's cubic at the high end is zero")
+    wanted = low_cubic / high_cubic
+
+    def reached(ratio):
+        return (shelf_gain(ratio, low_frequency, corner) / shelf_gain(ratio, high_frequency, corner)) ** 3
+
+    low, high = 0.0, 1e3
+    if wanted <= reached(low):
+        ratio, bound = low, True
+    elif wanted >= reached(high):
+        ratio, bound = high, True
+    else:
+        for _ in range(200):
+            middle = (low + high) / 2
+            if reached(middle) < wanted:
+                low = middle
+            else:
+                high = middle
+        ratio, bound = (low + high) / 2, False
+    return high_cubic / shelf_gain(ratio, high_frequency, corner) ** 3, ratio, bound
 
 
 def input_resistance(rfin_over_half_emf):

@@ -4,7 +4,7 @@
 module lna_model(rfin, out);
     inout rfin, out;
     electrical rfin, out;
-    electrical core_in, core_linear, state0, state1, state2, state3;
+    electrical core_in, core_linear, state0, state1, state2, state3, shaped;
 
     // INPUT
     parameter real rin = 50 from (0:inf);           // input resistance at the band centre
@@ -39,9 +39,13 @@ module lna_model(rfin, out);
     // BUFFER
     parameter real b1 = 0;                          // drain current, A/V
     parameter real b2 = 0;                          // A/V^2
-    parameter real b3 = 0;                          // A/V^3
+    parameter real b3 = 0;                          // A/V^3, on the shaped gate voltage
     parameter real rout = 1e3 from (0:inf);
     parameter real cout = 0 from [0:inf);
+
+    // OUTPUT STAGE CUBIC, ON THE GATE VOLTAGE THROUGH (b3_shelf + s/ws) / (1 + s/ws)
+    parameter real b3_shelf = 1 from [0:inf);
+    parameter real fshelf = 5.73e9 from (0:inf);
 
     real tnorm, u, core_current, gate, buffer_current;
 
@@ -70,7 +74,9 @@ module lna_model(rfin, out);
                      + d4 * tnorm * ddt(V(state3)) - core_current;
         gate = -(n0 * V(state0) + n1 * V(state1) + n2 * V(state2) + n3 * V(state3));
 
-        buffer_current = b1 * gate + b2 * gate * gate + b3 * gate * gate * gate;
+        I(shaped) <+ V(shaped) + ddt(V(shaped)) / (2 * `M_PI * fshelf)
+                     - (b3_shelf * gate + ddt(gate) / (2 * `M_PI * fshelf));
+        buffer_current = b1 * gate + b2 * gate * gate + b3 * V(shaped) * V(shaped) * V(shaped);
         I(out) <+ buffer_current + V(out) / rout + cout * ddt(V(out));
     end
 endmodule

@@ -88,6 +88,68 @@ def test_output_network_of_a_known_load():
     assert error < 0.01
 
 
+# BUFFER CUBIC FROM A TWO-TONE
+
+def test_cubic_from_intercept_of_a_known_cubic():
+    # i = 0.04 v - 0.2 v^3 has its two-tone intercept at A^2 = 4 * 0.04 / (3 * 0.2)
+    amplitude = math.sqrt(4 * 0.04 / (3 * 0.2))
+    assert model_fit.cubic_from_intercept(amplitude, 0.04, compressive=True) == pytest.approx(-0.2)
+    assert model_fit.cubic_from_intercept(amplitude, 0.04, compressive=False) == pytest.approx(0.2)
+    assert model_fit.cubic_from_intercept(2 * amplitude, 0.04, compressive=True) == pytest.approx(-0.05)
+
+
+def test_cubic_from_intercept_refuses_no_intercept():
+    with pytest.raises(FitError):
+        model_fit.cubic_from_intercept(0.0, 0.04, compressive=True)
+
+
+def test_network_tilt_in_both_orders():
+    # a network 6.02 dB up at the fundamental moves the output intercept by 3.01 dB
+    assert model_fit.network_tilt_db(2.0, 1.0) == pytest.approx(3.0103, abs=1e-4)
+    assert model_fit.network_tilt_db(1.0, 2.0) == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_network_tilt_refuses_a_dead_output():
+    with pytest.raises(FitError):
+        model_fit.network_tilt_db(1.0, 0.0)
+
+
+def test_cubic_shelf_recovers_its_ratio():
+    # b3 = -0.2 through a shelf of ratio 0.4 at 5.73 GHz reads b3 |H|^3 at each end
+    low = -0.2 * model_fit.shelf_gain(0.4, 3.4e9, 5.73e9) ** 3
+    high = -0.2 * model_fit.shelf_gain(0.4, 7.6e9, 5.73e9) ** 3
+    b3, ratio, bound = model_fit.cubic_shelf(low, high, 3.4e9, 7.6e9, 5.73e9)
+    assert not bound
+    assert ratio == pytest.approx(0.4, rel=1e-6)
+    assert b3 == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_cubic_shelf_rising_toward_the_low_end():
+    # a cubic twice as strong at the low end needs a ratio above one
+    b3, ratio, _ = model_fit.cubic_shelf(-0.2, -0.1, 3.4e9, 7.6e9, 5.73e9)
+    assert ratio > 1
+    assert b3 * model_fit.shelf_gain(ratio, 3.4e9, 5.73e9) ** 3 == pytest.approx(-0.2, rel=1e-6)
+    assert b3 * model_fit.shelf_gain(ratio, 7.6e9, 5.73e9) ** 3 == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_cubic_shelf_takes_the_bound_for_opposite_signs():
+    # the high end's cubic is kept, and the shelf goes to its lowest ratio
+    b3, ratio, bound = model_fit.cubic_shelf(0.05, -0.1, 3.4e9, 7.6e9, 5.73e9)
+    assert bound and ratio == 0
+    assert b3 * model_fit.shelf_gain(0, 7.6e9, 5.73e9) ** 3 == pytest.approx(-0.1, rel=1e-9)
+
+
+def test_cubic_shelf_takes_the_bound_out_of_reach():
+    # at ratio 0 the low end reads at least 0.26 of the high end
+    _, ratio, bound = model_fit.cubic_shelf(-0.001, -0.1, 3.4e9, 7.6e9, 5.73e9)
+    assert bound and ratio == 0
+
+
+def test_cubic_shelf_refuses_a_dead_high_end():
+    with pytest.raises(FitError):
+        model_fit.cubic_shelf(-0.1, 0.0, 3.4e9, 7.6e9, 5.73e9)
+
+
 # INPUT
 
 def test_input_resistance_gives_the_same_input_voltage():

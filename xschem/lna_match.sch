@@ -14,17 +14,18 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 T {Stands for the pad's 150 fF
 (9.95 um square). Not drawn.} -40 50 0 0 0.2 0.2 {}
 
-C {coil.sym} 200 0 0 0 {name=L1 l=0.5n}
+C {coil.sym} 200 0 0 0 {name=L1 l=0.45n}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=rfin}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=tap}
 T {Best S11 at ff and -40 C, where M1's input
-conductance is highest} 160 50 0 0 0.2 0.2 {}
+conductance is highest, with Lg2 at 0.3 nH} 160 50 0 0 0.2 0.2 {}
 
-C {coil.sym} 400 0 0 0 {name=Lsh l=2.5n}
+C {coil.sym} 400 0 0 0 {name=Lsh l=4n}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=tap}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=vss}
 T {Smaller helps S11 at 10.6 GHz, larger
-the noise at 3.1 GHz. Carries M1's 2 mA.} 360 50 0 0 0.2 0.2 {}
+the noise at 3.1 GHz (0.4 dB from 2.5 nH).
+Carries M1's 2 mA.} 360 50 0 0 0.2 0.2 {}
 
 C {coil.sym} 600 0 0 0 {name=L2 l=0.05n}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=tap}
