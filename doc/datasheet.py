@@ -397,7 +397,24 @@ PUBLISHED = {
                          "2.6 to 4.18 over its corners (Table 3)",
     "input IP3 (dBm)": "-3.49, tones at 7.4 and 7.8 GHz (section 3-1)",
     "Rollett k": "above 1 across the band (sections 3-1 and 3-2)",
+    "G BW / (P (F - 1))": None,
 }
+
+
+def figure_of_merit(gain_db, band_ghz, power_mw, nf_db):
+    # gain and noise factor as power ratios, bandwidth in GHz, power in mW
+    return 10 ** (gain_db / 10) * band_ghz / (power_mw * (10 ** (nf_db / 10) - 1))
+
+
+# The published figures of merit, from the figures typed in above and, for
+# "Design of a low-power CMOS ultra-wideband low-noise amplifier with a
+# noise-cancelling technique", its section 3: 10.4 dB lowest gain from 3.1 to
+# 10.6 GHz, 5.4 dB highest noise figure and 15.2 mW with its output buffer.
+PUBLISHED["G BW / (P (F - 1))"] = (
+    f"{figure_of_merit(17.2, 10, 4.42, 4.18):.1f} after layout with the buffer excluded (Table 4), "
+    f"{figure_of_merit(17.2, 10, 4.42 + 7.93, 4.18):.1f} with the buffer's 7.93 mW (section 3-1), "
+    f"and {figure_of_merit(10.4, 7.5, 15.2, 5.4):.1f} for the current-reuse design of Design of a low-power CMOS "
+    "ultra-wideband low-noise amplifier with a noise-cancelling technique (section 3)")
 
 
 def comparison(table, corners):
@@ -427,8 +444,22 @@ def comparison(table, corners):
                            "tones at 7.4 and 7.8 GHz",
         "Rollett k": f"at least {show(min(value for sample in figures['stability_k'].values() for value in sample))} "
                      "from 0.1 to 30 GHz",
+        "G BW / (P (F - 1))": merit_text(figures, corners, power),
     }
     return [[name, published, ours[name]] for name, published in PUBLISHED.items()]
+
+
+def merit_text(figures, corners, power):
+    # lowest gain and highest noise figure in band at each corner, with that corner's power
+    merits = {}
+    for corner, corner_power in zip(corners, power):
+        name = corner["name"]
+        if name not in figures["gain"] or name not in figures["nf"]:
+            raise DatasheetError(f"{VALUES}: no gain or noise figure at {name} for the figure of merit")
+        merits[name] = figure_of_merit(figures["gain"][name][0], 7.5, corner_power, figures["nf"][name][0])
+    worst = min(merits, key=merits.get)
+    return (f"{merits['tt']:.1f} at tt and {merits[worst]:.1f} at {worst}, from the rows gain and nf and the tone "
+            "bench's power, with the gain into the mixer load")
 
 
 def comparison_text(table, corners, report, compared):

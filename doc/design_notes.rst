@@ -1053,6 +1053,89 @@ The figures come from ``signoff sim signoff/lna.toml`` with the core extracted, 
 - The mismatch samples draw new devices, so the two sets are not the same draws. The sigma of the lowest gain is 0.18 dB now.
 - ``signoff run signoff/lna_core.toml`` passes DRC, LVS and the core's noise row.
 
+Gain shape, noise and the buffer's current
+------------------------------------------
+
+The gain ran 4 to 4.8 dB higher at 3.1 GHz than near 10 GHz, and the surplus sat in front of the buffer, whose gate then swung hardest at the bottom of the band.
+We took it off in the output stage and spent part of the input's S11 margin on the noise figure:
+
+- Rb went from 4.4 to 2.5 um (about 120 to 70 ohm). The gain near 3 GHz falls with it while the top of the band, set by the drain capacitance and Lpk, hardly moves, and the drain sits near 1 V.
+- Mb went from 80 to 56 fingers at the same density (3.25 to 2.28 mA), for power. Its smaller gate also improved S11 by about 2 dB, through the sum node that M2's Miller capacitance couples to the input.
+- Lpk went from 1.4 to 1.8 nH, which lifts the top of the band back.
+- Lg2 went from 0.08 to 0.3 nH. Its resonance with M2's input near 13 GHz lifts the M2 path at 10.6 GHz, which took about 0.3 dB off the noise figure there for about 1 dB of S11.
+- Lsh went from 2.5 to 4 nH and L1 from 0.5 to 0.45 nH, which took about 0.4 dB off the noise figure at 3.1 GHz, and R1 from 2.8 to 2.6 um, which balances the two band edges.
+
+With the core and the buffer extracted and the bias branches of the section above (``signoff sim signoff/lna.toml ac noise sparam tone pulse model`` on 55472f8's circuit, and ``wake --corner slow_cold``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain lowest (dB), before / after
+     - gain ripple (dB), before / after
+     - S11 worst (dB), before / after
+     - NF worst (dB), before / after
+   * - tt
+     - 17.60 / 17.37
+     - 3.97 / 1.46
+     - -8.88 / -8.96
+     - 4.22 / 3.93
+   * - fast_cold_low_res
+     - 19.10 / 18.63
+     - 3.79 / 1.74
+     - -7.85 / -8.01
+     - 3.34 / 3.04
+   * - slow_cold
+     - 17.15 / 17.15
+     - 4.49 / 1.52
+     - -8.74 / -8.55
+     - 3.59 / 3.33
+   * - fast_cold
+     - 19.01 / 19.19
+     - 4.81 / 1.59
+     - -8.38 / -8.51
+     - 3.38 / 3.04
+   * - slow_hot_high_res
+     - 15.69 / 15.66
+     - 4.09 / 1.30
+     - -9.36 / -9.14
+     - 5.12 / 4.85
+
+- Power at tt is 14.89 mW (16.46 mW before, 15.85 mW with the bias branches alone).
+- The mismatch samples at slow_hot_high_res read at least 15.33 dB of gain and at most 4.93 dB of noise figure (15.34 and 5.24 dB before).
+- k is at least 2.08 and \|delta\| at most 0.760 (2.46 and 0.772 before).
+- The wake bench at slow_cold reads ready at 89.08 ns, 16.57 dB at ready and a gain error of 0.618 dB (0.519 dB with the bias branches alone).
+
+Attempts that did not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each was run at tt with the core extracted unless stated.
+
+- Cc4 from 56 down to 16 um with Ls4 at 1.3 nH: ripple 2.0 to 2.3 dB and S11 better than -10 dB, but the coupling divider in front of the buffer raised the noise figure to 4.45 dB at tt and 5.49 dB at slow_hot_high_res, with the model's sum-to-gate fit at 0.154 to 0.167 of its peak, over its 0.15.
+- Lp from 2 to 3.5 nH and a coil of 0.3 to 1.5 nH in front of Cc3: the noise figure at 10.6 GHz stayed at 4.20 dB or rose to 4.58 dB.
+- Longer RL (up to 3 um) and Lpl of 1.5 to 4 nH: M2 and M3 lose current to their lower drains, and the noise figure at 10.6 GHz rose to 4.46 dB.
+- R1 at 3.5 um with M3 at 16 or 20 fingers, to keep the cancellation with less current (schematic core): 3.99 dB at best, and M3 is interdigitated with M2 in the drawn core.
+- 80 random draws of L1, Lsh, L2, Lg2, R1, Cc2, Rb, Cc4 and Ls4 (schematic buffer): no draw reached 3.85 dB with S11 under -7.5 dB at tt, so the buffer's gate size was taken into the search.
+- Mb at 64 fingers: 0.65 mA less instead of 0.97 mA, which left the power over 15 mW with the bias branches of the section above.
+
+The model
+~~~~~~~~~
+
+With Rb at 70 ohm the buffer is nearly linear in a DC sweep (b3 of +0.01 to +0.03 A/V^3 against -0.10 before), and the model fitted from it read 4 dB above the transistors' two-tone at tt.
+The transistors' products come from the output stage at RF instead: the gate of Mb is driven through Ls4 and Cc4, which resonate with it above the band and carry the sum-frequency products (3 mV at 15.2 GHz at gb for -30 dBm per tone), and the sum node's drain junctions swing.
+A two-tone of the buffer alone from an ideal gate source did not show them (intercept near 1 V at the gate).
+The model now takes the output stage's cubic from tones driven into the sum node of the whole circuit (benches/output_tone.sp), at 3.2 and 3.6 GHz and at 7.4 and 7.8 GHz, and puts it on the gate voltage through a shelf with its corner at 5.73 GHz, whose ratio gives the low band its measured cubic.
+Where the low band's cubic has the other sign, as at tt (+0.020 against -0.054 A/V^3), the shelf takes its lowest ratio, and the model then reads the low band more pessimistically than the transistors, whose two-tone at 3.2 and 3.6 GHz read -3.7 dBm at tt and -7.0 dBm at slow_cold on this circuit with the buffer as a schematic.
+The DC sweep's b3 is still printed (buffer_b3_dc), and the model bench still fails where the model reads more than 1 dB above the transistors.
+
+Open: wake bench at fast_cold_low_res
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of 55472f8 stopped the wake bench at fast_cold_low_res with "Timestep too small" on iref at 14.5 ns, during the supply ramp, so the wake rows gave no value there and the run failed.
+The other four corners and every other bench ran, and the figures above come from the runs named with them.
+The bias branches' own change had already met the same stop in private copies of the wake deck at reltol 2e-4 on the schematic.
+It is not mended yet.
+
 Bench and tool faults
 ---------------------
 
