@@ -1136,6 +1136,10 @@ The other four corners and every other bench ran, and the figures above come fro
 The bias branches' own change had already met the same stop in private copies of the wake deck at reltol 2e-4 on the schematic.
 It is not mended yet.
 
+In the same run the planted fault tests/faults/buffer_feed_from_vg1.patch no longer failed the iip3 row at any corner.
+The model now takes the output stage's cubic from the two-tone into the sum node, and with the buffer's gate fed from vg1 that cubic does not bring the model's IIP3 under -10 dBm.
+The fault is still in signoff/lna.toml and still fails CI, so it is not mended either. Its figures were not read yet.
+
 Bench and tool faults
 ---------------------
 
