@@ -46,7 +46,12 @@ Rref vref iref 1meg
 Cref iref 0 50f
 
 * CLOCK THROUGH A KIT BUFFER, 100 PS EDGES
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+* The clock starts on the first edge after the supply ramp, as a receiver clock
+* from a PLL does, and keeps the edge grid of the constant period. Run through
+* the ramp, its edges met the kit cells at 0.45 V, where the transient stopped
+* with a time step too small at fast_cold_low_res.
+.param clock_start={5*period}
+Vclk clk_source 0 pulse(0 {vdd} {clock_start} 100p 100p {period/2-100p} {period})
 Rclk clk_source clk_drive 50
 xclkbuf clk clk_drive bench 0 sg13g2_buf_2
 

@@ -1128,13 +1128,18 @@ The model now takes the output stage's cubic from tones driven into the sum node
 Where the low band's cubic has the other sign, as at tt (+0.020 against -0.054 A/V^3), the shelf takes its lowest ratio, and the model then reads the low band more pessimistically than the transistors, whose two-tone at 3.2 and 3.6 GHz read -3.7 dBm at tt and -7.0 dBm at slow_cold on this circuit with the buffer as a schematic.
 The DC sweep's b3 is still printed (buffer_b3_dc), and the model bench still fails where the model reads more than 1 dB above the transistors.
 
-Open: wake bench at fast_cold_low_res
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Wake bench at fast_cold_low_res
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The clean-clone CI run of 55472f8 stopped the wake bench at fast_cold_low_res with "Timestep too small" on iref at 14.5 ns, during the supply ramp, so the wake rows gave no value there and the run failed.
 The other four corners and every other bench ran, and the figures above come from the runs named with them.
 The bias branches' own change had already met the same stop in private copies of the wake deck at reltol 2e-4 on the schematic.
-It is not mended yet.
+
+Cause: the clock ran through the supply ramp. At 14.5 ns the kit's clock buffer and flops switch an edge on a 0.45 V supply, in weak inversion at -40 C, and the step control gave up there; iref is only the node with the largest error.
+Options that changed nothing in the circuit each got past the stop in a 40 ns copy of the deck (rshunt 1e12, chgtol 1e-16, trtol 1, reltol 1e-4, trap), and gmin 1e-13 and maxord 3 did not, so each of them would only have moved the stop by luck.
+Fix: the clock starts on the first edge after the ramp (40.06 ns), as a receiver clock from a PLL does, on the same edge grid, and the sequencer is still held in reset from time zero to its release at 7.5 cycles.
+signoff sim of the wake bench with this deck at the five corners, core and buffer extracted: ready at 88.53 to 89.08 ns, gain at ready at least 15.48 dB (slow_hot_high_res), gain error at most 0.616 dB (slow_cold), power-down current at most 0.059 uA.
+slow_cold took 961 s with eight other ngspice runs on the machine, over the 15 minutes a corner that the benches aim at; the bench's limit is 45 minutes.
 
 In the same run the planted fault tests/faults/buffer_feed_from_vg1.patch no longer failed the iip3 row at any corner.
 The model now takes the output stage's cubic from the two-tone into the sum node, and with the buffer's gate fed from vg1 that cubic does not bring the model's IIP3 under -10 dBm.
