@@ -1141,9 +1141,94 @@ Fix: the clock starts on the first edge after the ramp (40.06 ns), as a receiver
 signoff sim of the wake bench with this deck at the five corners, core and buffer extracted: ready at 88.53 to 89.08 ns, gain at ready at least 15.48 dB (slow_hot_high_res), gain error at most 0.616 dB (slow_cold), power-down current at most 0.059 uA.
 slow_cold took 961 s with eight other ngspice runs on the machine, over the 15 minutes a corner that the benches aim at; the bench's limit is 45 minutes.
 
-In the same run the planted fault tests/faults/buffer_feed_from_vg1.patch no longer failed the iip3 row at any corner.
-The model now takes the output stage's cubic from the two-tone into the sum node, and with the buffer's gate fed from vg1 that cubic does not bring the model's IIP3 under -10 dBm.
-The fault is still in signoff/lna.toml and still fails CI, so it is not mended either. Its figures were not read yet.
+Planted fault for the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of 55472f8 the planted fault tests/faults/buffer_feed_from_vg1.patch no longer failed the iip3 row at any corner: with the buffer's gate fed from vg1 the model's IIP3 read -7.53 dBm at worst, and the transistors' two-tone -6.45 dBm at tt.
+Mb at twice its current is no longer a linearity loss once the output stage's cubic comes from tones; its drain sits 0.36 V under vdd, far from the knee.
+What it moves is the power: 18.04 mW at tt against the 18 mW row (signoff sim tone, core and buffer extracted).
+The fault stays in signoff/lna.toml with the iip3 row it was planted for, and signoff/pending lists it as a miss.
+
+Eleven other slips, each one edit of the schematic cells or the top level, were run through the model bench (signoff sim model --samples 0, core and buffer extracted) for one that fails a row of the model.
+The circuit without a slip reads -7.88 dBm at fast_cold (-9.58 dBm across the band) and -5.80 dBm at slow_hot_high_res, from the CI run of 55472f8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - corner
+     - model IIP3, 7.4 and 7.8 GHz (dBm)
+     - across the band (dBm)
+     - model gain error (dB)
+   * - RL 5 um wide (90 ohm)
+     - fast_cold
+     - -8.77
+     - -10.01
+     - 0.34
+   * - RL 5 um wide
+     - slow_hot_high_res
+     - -6.78
+     - -7.70
+     - 0.49
+   * - RL at R1's 4 um width (112 ohm)
+     - fast_cold
+     - -8.93
+     - -10.03
+     - 0.29
+   * - RL at R1's 4 um width
+     - slow_hot_high_res
+     - -6.94
+     - -7.90
+     - 0.46
+   * - Rf2 fed from vg1
+     - fast_cold
+     - -8.12
+     - -10.09
+     - 0.43
+   * - Rf3 fed from vg1
+     - fast_cold
+     - -8.03
+     - -9.92
+     - 0.26
+   * - Rf2 fed from vbb
+     - fast_cold
+     - -7.70
+     - -9.04
+     - 0.18
+   * - Rf3 fed from vbb
+     - fast_cold
+     - -7.65
+     - -9.20
+     - 0.36
+   * - R1 at 5.2 um
+     - fast_cold
+     - -8.67
+     - -10.82
+     - 0.60
+   * - Ls4 at 2 nH
+     - fast_cold
+     - -7.93
+     - -9.70
+     - 0.07
+   * - Lpl at 4 nH
+     - fast_cold
+     - -7.89
+     - -9.89
+     - 0.03
+   * - Lpk left at 1.4 nH in the top level only
+     - fast_cold
+     - -7.75
+     - -9.24
+     - 0.07
+   * - g2 and g3 swapped on lna_passive's instance line
+     - fast_cold
+     - -5.91
+     - -6.95
+     - 0.31
+
+None takes the IIP3 under its -10 dBm row or the gain error over its 1 dB row: the model follows each slip's gain, and its IIP3 at 7.4 and 7.8 GHz is set by the output stage, which these slips barely move.
+The slips of the core's drawn cells (Mb's replica, its mirror) would act only through the layout and were not run.
+So no circuit fault fails a row of the model yet, and the specification's fault that moves a figure of the model stays open with the fault above.
 
 Bench and tool faults
 ---------------------
