@@ -23,7 +23,9 @@ Rmix out 0 2k
 
 * TWO TONES INTO THE SUM NODE
 * amplitude is the current of each tone, near what the core drives at
-* -30 dBm per tone
+* -30 dBm per tone. measure/model.py runs a copy of this deck for each band
+* and level side by side, with amplitude, first and second set and the tables
+* written as output_BAND_LEVEL.dat and output_BAND_LEVEL_ac.dat.
 .param amplitude=0.5m first=7.4g second=7.8g
 Itone1 0 sum dc 0 ac 1 sin(0 {amplitude} {first})
 Itone2 0 sum dc 0 sin(0 {amplitude} {second})
@@ -37,33 +39,11 @@ set wr_singlescale
 set wr_vecnames
 op
 ac lin 28 2.8g 8.2g
-wrdata output_ac.dat v(out)
+wrdata output_tone_ac.dat v(out)
 
 save v(out)
 tran 1p 10n 0 1p
 linearize v(out)
-wrdata output_high_band_low.dat v(out)
-
-reset
-alterparam amplitude=0.8891m
-reset
-tran 1p 10n 0 1p
-linearize v(out)
-wrdata output_high_band_high.dat v(out)
-
-reset
-alterparam first=3.2g
-alterparam second=3.6g
-reset
-tran 1p 10n 0 1p
-linearize v(out)
-wrdata output_low_band_high.dat v(out)
-
-reset
-alterparam amplitude=0.5m
-reset
-tran 1p 10n 0 1p
-linearize v(out)
-wrdata output_low_band_low.dat v(out)
+wrdata output_tone.dat v(out)
 .endc
 .end

@@ -11,7 +11,9 @@ Rref vdd iref 1meg
 Cref iref 0 50f
 
 * TWO TONES FROM A 50 OHM SOURCE
-* amplitude is the EMF of each tone, 20 mV for -30 dBm available
+* amplitude is the EMF of each tone, 20 mV for -30 dBm available.
+* measure/model.py runs a copy of this deck for each level side by side, with
+* amplitude set and the table written as two_tone_low.dat or two_tone_high.dat.
 .param amplitude=20m
 V1 tone1 0 dc 0 sin(0 {amplitude} 7.4g)
 V2 emf tone1 dc 0 sin(0 {amplitude} 7.8g)
@@ -30,16 +32,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-
 tran 1p 10n 0 1p
 linearize v(out)
-wrdata two_tone_low.dat v(out)
-
-reset
-alterparam amplitude=35.57m
-reset
-tran 1p 10n 0 1p
-linearize v(out)
-wrdata two_tone_high.dat v(out)
+wrdata two_tone.dat v(out)
 .endc
 .end

@@ -30,7 +30,7 @@ COMPRESSION_LEVELS = numpy.arange(-30.0, 6.0, 1.0)
 BAND_PAIRS = [(3.1e9 + 0.5e9 * step, 3.5e9 + 0.5e9 * step) for step in range(15)] + [(10.2e9, 10.6e9)]
 TRANSISTOR_MARGIN = 1.0                 # dB the model may read above the transistor two-tone
 MIXER = (2e3, 100e-15)
-OUTPUT_TONE_CURRENTS = (0.5e-3, 0.8891e-3)  # A per tone into the sum node, as in output_tone.sp
+OUTPUT_TONE_CURRENTS = (0.5e-3, 0.8891e-3)  # A per tone into the sum node, set in copies of output_tone.sp
 OUTPUT_TONE_PAIRS = {"low_band": (3.2e9, 3.6e9), "high_band": (7.4e9, 7.8e9)}
 
 SETTLE = 2e-9
@@ -49,21 +49,56 @@ def emf_amplitude(dbm):
 # SIMULATION
 
 def run_deck(folder, name, text=None):
-    deck = folder / name
-    if text is None:
-        shutil.copy(BENCHES / name, deck)
-    else:
-        deck.write_text(text)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
+    return run_decks(folder, {name: text})[name]
+
+
+def run_decks(folder, decks):
+    # Each deck is a bench's name (copied from benches/) or a name with its
+    # text. They run side by side, one ngspice thread each.
+    runs = {}
+    for name, text in decks.items():
+        deck = folder / name
+        if text is None:
+            shutil.copy(BENCHES / name, deck)
+        else:
+            deck.write_text(text)
+        handle = open(deck.with_suffix(".log"), "w")
+        runs[name] = (handle, subprocess.Popen(["ngspice", "-b", name], cwd=folder,
+                                               stdout=handle, stderr=subprocess.STDOUT))
+    statuses = {}
+    for name, (handle, process) in runs.items():
+        statuses[name] = process.wait()
+        handle.close()
+    return {name: figures_of(folder, name, status) for name, status in statuses.items()}
+
+
+def figures_of(folder, name, status):
+    text = (folder / name).with_suffix(".log").read_text()
     failures = [line for line in text.splitlines()
                 if re.search(r"\berror\b|aborted|too small|singular|no such vector", line, re.IGNORECASE)]
     if status != 0 or failures:
         raise BenchError(f"{name}: ngspice " + (f"exit {status}" if status else failures[0].strip()))
     number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
     return {key: float(value) for key, value in re.findall(rf"^(\w+) = ({number})$", text, re.MULTILINE)}
+
+
+def deck_copies(bench, stem, cases):
+    # One copy of a bench for each case: the case's parameters set on the
+    # bench's .param line, and every table that it writes as stem*.dat
+    # renamed to the case's name.
+    text = (BENCHES / bench).read_text()
+    copies = {}
+    for name, values in cases.items():
+        deck = text
+        for parameter, value in values.items():
+            deck, count = re.subn(rf"^(\.param\b.*\b{parameter}=)\S+", rf"\g<1>{value:g}", deck, flags=re.MULTILINE)
+            if count != 1:
+                raise BenchError(f"{bench}: {count} .param lines set {parameter}, not one")
+        deck, count = re.subn(rf"^(wrdata\s+){re.escape(stem)}(\w*\.dat)", rf"\g<1>{name}\g<2>", deck, flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"{bench}: no table {stem}*.dat is written")
+        copies[f"{name}.sp"] = deck
+    return copies
 
 
 def printed(figures, name, deck):
@@ -162,10 +197,14 @@ def output_cubic(folder, b1, frequency, transimpedance):
     # at both ends of the band. It is held as the buffer's b3 behind the
     # fitted transimpedance, on a gate voltage shaped by a shelf that gives
     # the two ends their measured cubics.
-    run_deck(folder, "output_tone.sp")
-    header, rows = read_table(folder / "output_ac.dat")
-    ac_frequency = real_column(header, rows, "frequency", "output_ac.dat")
-    output = numpy.abs(complex_column(header, rows, "v(out)", "output_ac.dat"))
+    cases = {f"output_{band}_{level}": {"amplitude": current, "first": first, "second": second}
+             for band, (first, second) in OUTPUT_TONE_PAIRS.items()
+             for level, current in zip(("low", "high"), OUTPUT_TONE_CURRENTS)}
+    run_decks(folder, deck_copies("output_tone.sp", "output_tone", cases))
+    # the transfer does not depend on the tones, so one copy's is read
+    header, rows = read_table(folder / "output_high_band_low_ac.dat")
+    ac_frequency = real_column(header, rows, "frequency", "output_high_band_low_ac.dat")
+    output = numpy.abs(complex_column(header, rows, "v(out)", "output_high_band_low_ac.dat"))
     cubics = []
     for band, (first, second) in OUTPUT_TONE_PAIRS.items():
         tables = [(folder / f"output_{band}_low.dat", 20 * math.log10(OUTPUT_TONE_CURRENTS[0])),
@@ -271,7 +310,9 @@ def compression_point(frequency, levels, gains):
 # TRANSISTOR TWO-TONE
 
 def transistor_two_tone(folder):
-    run_deck(folder, "two_tone.sp")
+    run_decks(folder, deck_copies("two_tone.sp", "two_tone", {
+        "two_tone_low": {"amplitude": emf_amplitude(TWO_TONE_LEVELS[0])},
+        "two_tone_high": {"amplitude": emf_amplitude(TWO_TONE_LEVELS[1])}}))
     tables = [(folder / "two_tone_low.dat", TWO_TONE_LEVELS[0]), (folder / "two_tone_high.dat", TWO_TONE_LEVELS[1])]
     return iip3.figures(tables, *TONES, start=5e-9)
 
