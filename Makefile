@@ -140,7 +140,7 @@ CROSSINGS := slow_hot,ss_hot_wcs_wcs,ss_hot_bcs_wcs,tt_hot_typ_typ,ff_hot_wcs_wc
 WAKE_CROSSINGS := ff_hot_high,dvdd_low,dvdd_high
 CORNERS :=
 CANCELLATION_CORNER := tt
-R1_LENGTHS := 1.4u,1.75u,2.1u,2.45u,2.8u,3.5u,4.2u,4.9u,5.6u
+R1_LENGTHS := 1.4u,1.75u,2.1u,2.45u,2.6u,2.8u,3.5u,4.2u,4.9u,5.6u
 SIM := signoff sim --samples 0 -j $(SWEEP_JOBS)
 TREE := git describe --always --dirty --abbrev=7
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 POINTS = ROOT / "build" / "cancellation" / "points.csv"
 OUTPUT = ROOT / "doc" / "cancellation.png"
 COLUMNS = ["length_um", "cr", "nf_spot_db", "nf_max_db"]
-NOMINAL_UM = 2.8                # the default of r1_length in spice/lna.spice
+NOMINAL_UM = 2.6                # the default of r1_length in spice/lna.spice
 
 
 def read_points(path):

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NOMINAL_R1_UM = 2.8                     # the default of r1_length in spice/lna.spice
+NOMINAL_R1_UM = 2.6                     # the default of r1_length in spice/lna.spice
 
 
 class PageError(Exception):
