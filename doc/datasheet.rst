@@ -192,7 +192,7 @@ It has a Q of 10 at 5.73 GHz, the band's geometric centre, and 8.4 at both band 
 
 The drain loads are kit resistors instead, R1 with the peaking coil Lp and R_L with Lpl (both 2.0 nH), and a series coil Ls4 (1.0 nH) parts the summing node from the buffer's input.
 The coil losses reach the noise figure directly, and the specification's noise row includes them.
-The input match is the specification's T, with a series L1 of 0.5 nH, a shunt Lsh of 2.5 nH and a series L2 of only 0.05 nH, because each further 0.1 nH of L2 adds loss at the top of the band (design notes, match topology). A 0.08 nH Lg2 sits in M2's gate path. Lsh and Lg2 were shortened for S11 at the top of the band at the fast, cold corners (design notes, input match with the power-down).
+The input match is the specification's T, with a series L1 of 0.45 nH, a shunt Lsh of 4 nH and a series L2 of only 0.05 nH, because each further 0.1 nH of L2 adds loss at the top of the band (design notes, match topology). A 0.3 nH Lg2 in M2's gate path resonates M2's input near 13 GHz. Lsh and Lg2 were first shortened for S11 at the top of the band at the fast, cold corners (design notes, input match with the power-down), and then lengthened again with L1 shortened when the gain was flattened (design notes, gain shape, noise and the buffer's current).
 It loses 1.15 at 3.1 GHz and 1.15 at 10.6 GHz at tt with the core and buffer extracted (the ac bench's loss_t figures in the last ``signoff run``), and the shunt loss of Lsh sets the noise figure at the bottom of the band.
 
 Mixer load
@@ -200,6 +200,6 @@ Mixer load
 
 The published LNA ends in a common-source voltage buffer with series peaking, matched to 50 ohm (section 2), with S22 below -9.74 dB (section 3-1), and its gain is S21 between 50 ohm ports.
 Here the LNA drives the on-chip mixer input, 100 fF in parallel with 2 kohm, and there is no output match.
-The buffer (Mb of 160 um at 3.2 mA, Rb of 121 ohm and the series coil Lpk of 1.4 nH) is sized for that load, and its output capacitor lets the mixer set its own DC level.
+The buffer (Mb of 112 um at 2.3 mA, Rb of about 70 ohm and the series coil Lpk of 1.8 nH) is sized for that load, and its output capacitor lets the mixer set its own DC level.
 The gain rows are voltage gains into the mixer load, so they are not comparable dB for dB with the published S21.
 The stability rows and the Touchstone files take the two-port with the mixer load inside it and 50 ohm ports.
