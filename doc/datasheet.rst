@@ -50,12 +50,12 @@ fast_cold         ff      1.32 V -40 C wcs       wcs
 slow_hot_high_res ss      1.08 V 85 C  wcs       bcs
 ================= ======= ====== ===== ========= =========
 
-The vdd current in power-down is at most 0.08 uA at these corners, and the sequencer draws 14.5 to 19.1 uA from dvdd in power-down (16.6 uA at tt), because its reset synchroniser, en flop, clock gate and clock buffers run on the free clock (wake bench, core and buffer extracted, routed netlist).
+The vdd current in power-down is at most 0.06 uA at these corners, and the sequencer draws 14.5 to 19.0 uA from dvdd in power-down (16.6 uA at tt), because its reset synchroniser, en flop, clock gate and clock buffers run on the free clock (wake bench, core and buffer extracted, routed netlist).
 
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/lna.toml`` in CI on a clean clone of commit e13a3f4.
+Every figure below comes from ``signoff run signoff/lna.toml`` in CI on a clean clone of commit 8ef8963.
 In that run the core (M1, M2, M3, the mirrors and the replicas) and the buffer (Mb, Rb and Co) are extracted layouts with their wiring capacitance, and the match, the passives and the coils, Lpk among them, are simulated from their schematics with the estimated wire loads of spice/wires.spice.
 The wake bench simulates the sequencer's routed netlist from the stock OpenROAD flow, and the flow rows come from that flow's own timing and checks.
 The model rows come from the Verilog-A model, fitted at each corner to the extracted core, the buffer and the whole LNA.
@@ -66,9 +66,10 @@ Note that signoff's own table (build/signoff/lna/spec/table.md) reads "on the sc
 
 In the second table the transistor two-tone is run at tt alone, where the model bench fails if the model's IIP3 reads more than 1 dB above it.
 
-In the last run both stretch rows are missed.
-The noise figure at tt is 4.22 dB with the core and buffer extracted and 4.12 dB with both as schematics (doc/cancellation.rst), against the 4 dB of the stretch row.
-The model's IIP3 is lowest at the bottom of the band, where the gain is near its highest, as the IIP3 plot below shows.
+In the last run the noise figure's stretch row is met: 3.93 dB at tt with the core and buffer extracted, and 3.68 dB with both as schematics (doc/cancellation.rst), against its 4 dB.
+The model's IIP3 across the band misses its stretch row of -8 dBm at fast_cold_low_res, slow_cold and fast_cold (-8.98, -9.37 and -9.58 dBm).
+It is lowest at the 10.2 and 10.6 GHz pair at every corner, as the IIP3 plot below shows, where the fitted model's gain reads 1.2 to 1.5 dB under the transistors (the dashed curves of the band plot); at 7.4 and 7.8 GHz the transistors' two-tone reads 0.99 to 1.25 dB above the model (doc/linearity.rst).
+Both are listed in signoff/pending.
 
 .. figure:: datasheet_band.png
 
@@ -98,10 +99,10 @@ Its in-system column equals the s11 row of the last ``signoff run`` at every cor
 
 .. include:: datasheet_ranging.rst
 
-The delay falls from about 118 ps in channel 1 to 73 ps in channel 9 at tt.
-Across the corners it spreads by at most 8.2 ps (channel 1), which is 2.5 mm of range, and by 1.6 to 3.5 ps in channels 5 to 9.
-The ripple within a channel is 8 to 12 ps in channels 1 to 3 and at most 2.6 ps in channels 5 to 9.
-With port 2 at 50 ohm, S11 is 2.8 to 3.2 dB higher than in the system, so a simulation that loads the Touchstone files with 50 ohm at port 2 sees S11 above -7 dB.
+The delay falls from about 111 ps in channel 1 to 76 to 78 ps in channels 5 to 9 at tt.
+Across the corners it spreads by at most 9.0 ps (channel 2), which is 2.7 mm of range, and by 1.2 to 2.1 ps in channels 5 to 9.
+The ripple within a channel is 2.0 to 9.6 ps in channels 1 to 3 and at most 2.6 ps in channels 5 to 9.
+With port 2 at 50 ohm, S11 is 2.2 to 3.1 dB higher than in the system, so a simulation that loads the Touchstone files with 50 ohm at port 2 sees S11 above -7 dB.
 
 Other records
 -------------
@@ -130,7 +131,7 @@ common-source stage driven from M1's drain      M2, 14.7 / 0.18 um (10.5 um afte
                                                 Table 2)
 gm-boost capacitor to M1's gate                 C1, 20.28 fF                               none, M1's gate is bypassed by Cg (10 pF)
 bias split between the input stages             C2, 951 fF                                 Cc2, 4.7 pF (and Cc3 into M3)
-drain loads of the two cancelling paths         loss resistances RL1 and RL2 of its coils  R1 (200 ohm) and R_L (45 ohm), kit rppd
+drain loads of the two cancelling paths         loss resistances RL1 and RL2 of its coils  R1 (186 ohm) and R_L (45 ohm), kit rppd
                                                 L1 (1.22 nH) and L2 (5.24 nH), section 2-1 resistors with peaking coils Lp and Lpl
 =============================================== ========================================== ==================================================
 
@@ -165,11 +166,12 @@ With its match condition Rs = 1/(gm1 (1 + A)) (equation 3) this reduces to gm4 R
 Here the same condition reads gm2 D2 Rs = gm3 D3 R1.
 D2 and D3 are the coupling dividers that Cc2 and Cc3 form with the gate capacitance of M2 and M3, and they enter the condition as gains of their own.
 M2 and M3 have the same length and current density and share one replica, so their gm ratio is their width ratio of 4, held by the interdigitated pair in the drawn core.
-R1 of 200 ohm, four times Rs, then meets the condition to within the ratio of the dividers.
+R1 would then meet the condition at 250 ohm at tt, with the dividers below. It is 186 ohm (2.6 um), which leaves part of M1's noise uncancelled at 6.5 GHz and lowers the noise figure at the band edges, which set the noise row.
 
-``make cancellation`` swept R1 from 0.5 to 2 times its length at tt on the schematic core (doc/cancellation.rst).
-The nominal R1 gives a cancellation ratio gm2 D2 Rs / (gm3 D3 R1) of 1.068 at 6.5 GHz, with gm2 of 53.13 mS, gm3 of 13.28 mS, D2 of 0.978 and D3 of 0.921.
-The highest noise figure in band is lowest at the nominal R1 (3.66 dB), and the noise figure at 6.5 GHz is within 0.01 dB of its lowest there.
+``make cancellation`` swept R1 from 1.4 to 5.6 um at tt on the schematic core and buffer (doc/cancellation.rst).
+The nominal R1 gives a cancellation ratio gm2 D2 Rs / (gm3 D3 R1) of 1.342 at 6.5 GHz, with gm2 of 52.95 mS, gm3 of 13.24 mS, D2 of 1.128 (Lg2 lifts the M2 path) and D3 of 0.903.
+On that schematic circuit the highest noise figure in band is 3.68 dB at the nominal R1 and lowest at 2.8 um (3.63 dB), and the noise figure at 6.5 GHz is within 0.01 dB of its lowest (3.11 dB) there.
+R1 was set at 2.6 um with the core and buffer extracted, where it balanced the noise figures at the two band edges (design notes, gain shape, noise and the buffer's current).
 The published design moved its M2 from 14.7 to 10.5 um after layout (Tables 1 and 2), while here the ratio is fixed by the finger count of the pair.
 
 The removed gm-boost
@@ -193,13 +195,13 @@ It has a Q of 10 at 5.73 GHz, the band's geometric centre, and 8.4 at both band 
 The drain loads are kit resistors instead, R1 with the peaking coil Lp and R_L with Lpl (both 2.0 nH), and a series coil Ls4 (1.0 nH) parts the summing node from the buffer's input.
 The coil losses reach the noise figure directly, and the specification's noise row includes them.
 The input match is the specification's T, with a series L1 of 0.45 nH, a shunt Lsh of 4 nH and a series L2 of only 0.05 nH, because each further 0.1 nH of L2 adds loss at the top of the band (design notes, match topology). A 0.3 nH Lg2 in M2's gate path resonates M2's input near 13 GHz. Lsh and Lg2 were first shortened for S11 at the top of the band at the fast, cold corners (design notes, input match with the power-down), and then lengthened again with L1 shortened when the gain was flattened (design notes, gain shape, noise and the buffer's current).
-It loses 1.15 at 3.1 GHz and 1.15 at 10.6 GHz at tt with the core and buffer extracted (the ac bench's loss_t figures in the last ``signoff run``), and the shunt loss of Lsh sets the noise figure at the bottom of the band.
+It loses 1.10 at 3.1 GHz and 1.12 at 10.6 GHz at tt with the core and buffer extracted (the ac bench's loss_t figures in the last ``signoff run``), and the shunt loss of Lsh sets the noise figure at the bottom of the band.
 
 Mixer load
 ~~~~~~~~~~
 
 The published LNA ends in a common-source voltage buffer with series peaking, matched to 50 ohm (section 2), with S22 below -9.74 dB (section 3-1), and its gain is S21 between 50 ohm ports.
 Here the LNA drives the on-chip mixer input, 100 fF in parallel with 2 kohm, and there is no output match.
-The buffer (Mb of 112 um at 2.3 mA, Rb of about 70 ohm and the series coil Lpk of 1.8 nH) is sized for that load, and its output capacitor lets the mixer set its own DC level.
+The buffer (Mb of 112 um at 2.5 mA, Rb of about 70 ohm and the series coil Lpk of 1.8 nH) is sized for that load, and its output capacitor lets the mixer set its own DC level.
 The gain rows are voltage gains into the mixer load, so they are not comparable dB for dB with the published S21.
 The stability rows and the Touchstone files take the two-port with the mixer load inside it and 50 ohm ports.

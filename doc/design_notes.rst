@@ -1060,7 +1060,7 @@ The gain ran 4 to 4.8 dB higher at 3.1 GHz than near 10 GHz, and the surplus sat
 We took it off in the output stage and spent part of the input's S11 margin on the noise figure:
 
 - Rb went from 4.4 to 2.5 um (about 120 to 70 ohm). The gain near 3 GHz falls with it while the top of the band, set by the drain capacitance and Lpk, hardly moves, and the drain sits near 1 V.
-- Mb went from 80 to 56 fingers at the same density (3.25 to 2.28 mA), for power. Its smaller gate also improved S11 by about 2 dB, through the sum node that M2's Miller capacitance couples to the input.
+- Mb went from 80 to 56 fingers at the same density (3.25 to 2.50 mA at tt in the tone bench), for power. Its smaller gate also improved S11 by about 2 dB, through the sum node that M2's Miller capacitance couples to the input.
 - Lpk went from 1.4 to 1.8 nH, which lifts the top of the band back.
 - Lg2 went from 0.08 to 0.3 nH. Its resonance with M2's input near 13 GHz lifts the M2 path at 10.6 GHz, which took about 0.3 dB off the noise figure there for about 1 dB of S11.
 - Lsh went from 2.5 to 4 nH and L1 from 0.5 to 0.45 nH, which took about 0.4 dB off the noise figure at 3.1 GHz, and R1 from 2.8 to 2.6 um, which balances the two band edges.
@@ -1127,6 +1127,7 @@ A two-tone of the buffer alone from an ideal gate source did not show them (inte
 The model now takes the output stage's cubic from tones driven into the sum node of the whole circuit (benches/output_tone.sp), at 3.2 and 3.6 GHz and at 7.4 and 7.8 GHz, and puts it on the gate voltage through a shelf with its corner at 5.73 GHz, whose ratio gives the low band its measured cubic.
 Where the low band's cubic has the other sign, as at tt (+0.020 against -0.054 A/V^3), the shelf takes its lowest ratio, and the model then reads the low band more pessimistically than the transistors, whose two-tone at 3.2 and 3.6 GHz read -3.7 dBm at tt and -7.0 dBm at slow_cold on this circuit with the buffer as a schematic.
 The DC sweep's b3 is still printed (buffer_b3_dc), and the model bench still fails where the model reads more than 1 dB above the transistors.
+Across the band the fitted gain does not follow the flattened response: in the CI run of 8ef8963 it reads 1.9 to 2.5 dB above the transistors at 3.1 GHz and 1.2 to 1.5 dB under them near 10 GHz at the five corners (model_ac.dat against the ac bench's ac.dat), while the model_gain row judges 6.5 GHz alone, where it is within 0.30 dB. The model's IIP3 across the band, lowest at the 10.2 and 10.6 GHz pair, carries that error. It is not mended.
 
 Wake bench at fast_cold_low_res
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1241,6 +1242,7 @@ Bench and tool faults
 - The first full run of the wake bench with the core extracted stopped at its 20-minute limit at all five corners, with other simulations sharing the cores. The bench now has 60 minutes.
 - ngspice reads ``>`` in a ``let`` of the .control section as an output redirect, so the wake bench's window check wrote a file named ``0.99)``. It compares with ``gt``.
 - The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.
+- In a clean-clone CI run of 334fb33, with make linearity and make sweeps running on the same machine, the model bench at tt had not finished after its 15 minutes, so the iip3 and model_gain rows gave no value. At tt it ran four output-stage tone transients and two transistor two-tone transients one after another, which took 13.6 minutes in the CI run of 55472f8, close to its limit. measure/model.py now runs each of them as its own copy of the deck, side by side with one ngspice thread each, and the bench at tt took 7.4 minutes with a CI run beside it, with the same figures to the printed digits.
 
 Sequencer in the stock OpenROAD flow
 ------------------------------------
