@@ -153,7 +153,7 @@ The gain ripple is the highest less the lowest gain from 3.1 to 10.6 GHz, which 
 
 The model rows come from the Verilog-A model (model/lna.va), which the model bench (measure/model.py) fits at each corner to the extracted core's and the buffer's DC transfers and to the whole LNA's AC response and noise, and then runs.
 At tt the same bench runs a transistor two-tone of the whole circuit at 7.4 and 7.8 GHz, and the bench fails if the model ever reads more than 1 dB above it.
-`make linearity` runs the transistor two-tone at every corner (doc/linearity.rst), and `make sweeps` runs the model's IIP3 and compression across the band (doc/model_sweeps.rst). Both were rerun for this release through `signoff sim`, with the core and buffer extracted: linearity on commit d6f77e8, where the transistors read 0.99 to 1.25 dB above the model at 7.4 and 7.8 GHz at every corner, and sweeps on d6f77e8 with the uncommitted linearity page in the tree.
+`make linearity` runs the transistor two-tone at every corner (doc/linearity.rst), and `make sweeps` runs the model's IIP3 and compression across the band (doc/model_sweeps.rst). Both were rerun for this release through `signoff sim`, with the core and buffer extracted: linearity on commit d6f77e8, where the transistors read 0.99 to 1.25 dB above the model at 7.4 and 7.8 GHz at every corner, and sweeps on 82ec65f.
 The planted fault tests/faults/buffer_feed_from_vg1.patch feeds the buffer's gate from M1's replica. Since the model takes the output stage's cubic from tones, the iip3 row no longer catches it (-7.53 dBm at worst), and it stands in signoff/pending as a listed miss, with the circuit fault that the specification asks to move a figure of the model; eleven other slips run for one are in the design notes (planted fault for the model).
 
 The input match lost 1.3 dB of S11 to the power-down (-6.66 dB at fast_cold_low_res, core extracted). About 0.27 dB came from the bypass switches, 0.24 dB from gb's fast-start devices in the core and 0.54 dB from gb's wiring into the drawn core.
