@@ -8,11 +8,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from run_pages import PageError, nominal_r1_um  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 POINTS = ROOT / "build" / "cancellation" / "points.csv"
 OUTPUT = ROOT / "doc" / "cancellation.png"
 COLUMNS = ["length_um", "cr", "nf_spot_db", "nf_max_db"]
-NOMINAL_UM = 2.6                # the default of r1_length in spice/lna.spice
 
 
 def read_points(path):
@@ -39,7 +40,11 @@ def read_points(path):
 
 def main():
     corner, points = read_points(POINTS)
-    nominal = [point for point in points if point["length_um"] == NOMINAL_UM]
+    try:
+        nominal_um = nominal_r1_um()
+    except PageError as error:
+        raise SystemExit(f"plot_cancellation: {error}")
+    nominal = [point for point in points if point["length_um"] == nominal_um]
     if len(nominal) != 1:
         raise SystemExit(f"plot_cancellation: {POINTS} has {len(nominal)} nominal points")
     nominal = nominal[0]

@@ -7,11 +7,23 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NOMINAL_R1_UM = 2.6                     # the default of r1_length in spice/lna.spice
+LNA_SPICE = ROOT / "spice" / "lna.spice"
 
 
 class PageError(Exception):
     pass
+
+
+def nominal_r1_um(path=LNA_SPICE):
+    # R1's length in um, as the .param line of the LNA's top level sets it
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PageError(f"cannot read {path}: {error.strerror}")
+    lengths = re.findall(r"^\.param r1_length=([0-9.]+)u\s*$", text, re.MULTILINE)
+    if len(lengths) != 1:
+        raise PageError(f"{path}: {len(lengths)} .param lines set r1_length in um, not one")
+    return float(lengths[0])
 
 
 # SIGNOFF RUN FOLDERS
@@ -420,7 +432,8 @@ def cancellation_page(arguments):
         for point in points:
             handle.write(f"{point['corner']},{point['length']:g},{point['cancellation_ratio']:.6g},{point['nf_6g5']:.6g},{point['nf']:.6g}\n")
 
-    table = [[f"{point['length']:g}" + (" (nominal)" if point["length"] == NOMINAL_R1_UM else "")]
+    nominal = nominal_r1_um()
+    table = [[f"{point['length']:g}" + (" (nominal)" if point["length"] == nominal else "")]
              + [format(point[row], spec) for row, _, spec in CANCELLATION_COLUMNS] for point in points]
 
     def lowest(row, words):
@@ -437,7 +450,7 @@ Noise figure against the cancellation ratio
 The channel noise of M1 reaches the summing node through both paths, and it cancels there when gm2 D2 Rs = gm3 D3 R1.
 Rs is the 50 ohm source, and D2 = ``|v(g2)/v(src)|`` and D3 = ``|v(g3)/v(dcg)|`` are the coupling dividers into M2 and M3.
 We define the cancellation ratio as CR = gm2 D2 Rs / (gm3 D3 R1), so that the noise of M1 is cancelled at CR = 1.
-To sweep it, the length of R1 in lna_passive (the parameter r1_length, nominally {NOMINAL_R1_UM:g} um) is set by ``signoff sim --at``, with its width kept at 4 um.
+To sweep it, the length of R1 in lna_passive (the parameter r1_length, nominally {nominal:g} um) is set by ``signoff sim --at``, with its width kept at 4 um.
 Note that R1 also carries M1's drain current, so the sweep moves M1's drain bias and the gain of the M3 path along with CR, as it would in the circuit.
 
 The figures come from {core_of(run)} at {corners[0]}, with the estimated wire loads outside the drawn cells, and not from the extracted core (signoff sim reported: {run.netlists}).

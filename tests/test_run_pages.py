@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "crossings_run"
 
@@ -38,3 +40,25 @@ def test_run_without_verdicts(tmp_path):
     run = crossings_page(tmp_path / "run", tmp_path / "crossings.rst")
     assert run.returncode == 1
     assert "table.md" in run.stderr
+
+
+def run_pages_module():
+    sys.path.insert(0, str(ROOT / "doc"))
+    import run_pages
+    return run_pages
+
+
+def test_nominal_r1_from_the_top_level(tmp_path):
+    run_pages = run_pages_module()
+    top = tmp_path / "lna.spice"
+    top.write_text("* top\n.param r1_length=3.15u\n.subckt lna a b r1_length=3.15u\n.ends lna\n")
+    assert run_pages.nominal_r1_um(top) == 3.15
+
+
+def test_nominal_r1_set_twice_or_not_at_all_fails(tmp_path):
+    run_pages = run_pages_module()
+    top = tmp_path / "lna.spice"
+    for text, count in ((".param r1_length=2.6u\n.param r1_length=2.8u\n", 2), (".param lpk=1.8n\n", 0)):
+        top.write_text(text)
+        with pytest.raises(run_pages.PageError, match=f"{count} .param lines set r1_length"):
+            run_pages.nominal_r1_um(top)
