@@ -183,7 +183,7 @@ M1 can then run at a (1 + A) times smaller gm1, and so at less current, which is
 The specification (section 2) asks for the gate of the common-gate transistor to be AC-grounded, and Cg does that here.
 Without the boost the input resistance depends on gm1 alone and not on A, which moves with process, supply and temperature, so the match does not follow the cancelling stage's gain.
 The price is M1's current, 2 mA for 1/gm1 of 50 ohm, about 2.4 mW of the power at 1.2 V, which fits under the specification's 18 mW.
-There is also no loop around the input stage, and the Rollett rows are met from 0.1 to 30 GHz at every corner.
+There is also no loop around the input stage, and the Rollett rows are met from 0.1 to 30 GHz at every corner with the lumped coil model of Lossy coils below.
 
 Lossy coils
 ~~~~~~~~~~~
@@ -191,6 +191,7 @@ Lossy coils
 The published design uses the 0.18 um kit's symmetric spirals (Table 1 gives their turns and radii), and its gain and noise equations take the loss resistances of L1 and L2 as the drain loads (section 2-1).
 Here every coil is a lumped model outside the drawn core (spice/coil.spice).
 It has a Q of 10 at 5.73 GHz, the band's geometric centre, and 8.4 at both band edges, with a series resistance that is also its DC resistance.
+Above the band its shunt resistor lowers the Q (about 7.5 at 12.6 GHz and 3.7 at 30 GHz, from the model's two resistors), the Rollett rows rely on that loss, and coils that keep a Q of 10 near 12.6 GHz take k below 1 at fast_cold.
 
 The drain loads are kit resistors instead, R1 with the peaking coil Lp and R_L with Lpl (both 2.0 nH), and a series coil Ls4 (1.0 nH) parts the summing node from the buffer's input.
 The coil losses reach the noise figure directly, and the specification's noise row includes them.

@@ -1231,6 +1231,22 @@ None takes the IIP3 under its -10 dBm row or the gain error over its 1 dB row: t
 The slips of the core's drawn cells (Mb's replica, its mirror) would act only through the layout and were not run.
 So no circuit fault fails a row of the model yet, and the specification's fault that moves a figure of the model stays open with the fault above.
 
+Power-down current at ff, 1.08 V, 85 C
+--------------------------------------
+
+signoff/pending and the README gave the power-down miss at ff and 85 C at 1.32 V only, because ``make crossings`` runs the wake bench at ff_hot_high and at the two supply offsets, and not at ff, 1.08 V, 85 C.
+The wake bench at ff_hot_bcs_bcs (ff, 1.08 V, 85 C, bcs passives) reads 1.10 uA of vdd current in power-down against the 1 uA of the pd_current row, with its other rows met (``signoff sim signoff/crossings.toml wake --corner ff_hot_bcs_bcs`` on 4b06f3e, core and buffer extracted).
+Cause: the subthreshold leakage of the RF devices with their gates at vss is high at ff and 85 C at either supply end.
+Fix: none in the circuit yet. The pending entry and the README now give the miss at both supply ends.
+
+Coil Q above the band
+---------------------
+
+The datasheet gave the coil model's Q in the band only (10 at 5.73 GHz, 8.4 at the band edges).
+Above the band the shunt resistor of spice/coil.spice lowers the Q to about 7.5 at 12.6 GHz and 3.7 at 30 GHz (computed from the model's two resistors), and the Rollett k margin near the resonance of M2's input with Lg2 comes from that loss.
+A copy of the coil model with both resistors set for a Q of 10 at 12.6 GHz, which keeps it within 0.1 of 10 from 12.2 to 13.0 GHz, read a lowest k of 0.815 at 12.6 GHz at fast_cold (``signoff sim signoff/lna.toml sparam --corner fast_cold`` on a copy of 4b06f3e, core and buffer extracted), against 2.08 with the model as committed (CI run of 8ef8963).
+Fix: the datasheet states the Q above the band and that the Rollett rows rely on it. Coils drawn later must give at least the model's loss near 13 GHz, or M2's input needs damping of its own.
+
 Bench and tool faults
 ---------------------
 
@@ -1243,6 +1259,7 @@ Bench and tool faults
 - ngspice reads ``>`` in a ``let`` of the .control section as an output redirect, so the wake bench's window check wrote a file named ``0.99)``. It compares with ``gt``.
 - The tone bench simulates the supply ramp twice, once to 800 ns for the bias ``show`` and once with the tone. A single run with ``stop when time > 800n``, ``show`` and ``resume`` was tried, and in batch mode the interrupt garbled the ``show`` tables and lost the tone gain, so the two runs stay.
 - In a clean-clone CI run of 334fb33, with make linearity and make sweeps running on the same machine, the model bench at tt had not finished after its 15 minutes, so the iip3 and model_gain rows gave no value. At tt it ran four output-stage tone transients and two transistor two-tone transients one after another, which took 13.6 minutes in the CI run of 55472f8, close to its limit. measure/model.py now runs each of them as its own copy of the deck, side by side with one ngspice thread each, and the bench at tt took 7.4 minutes with a CI run beside it, with the same figures to the printed digits.
+- On one machine (numpy 2.4.6 with OpenBLAS 0.3.31, which picks its kernel for the CPU at run time), the polynomial fit of a constant 2.0 returned 2.0 plus one ulp at zero, where earlier CI runs of the same code had passed. The fit's flat-transfer check compared that value with every point exactly, so the pytest case for a flat transfer met the residual error instead of its own. The check now reads the spread of the data before the fit.
 
 Sequencer in the stock OpenROAD flow
 ------------------------------------

@@ -221,8 +221,8 @@ Each finding is covered by the wake bench (``signoff run``, every corner, core e
    * - m5
      - Leakage is highest at ff, 85 C, 1.32 V, which no locked corner reaches.
      - minor
-     - None yet. It does not hold there: 1.57 uA at ff, 1.32 V, 85 C, listed in signoff/pending.
-     - ``make crossings``, corner ff_hot_high.
+     - None yet. It does not hold at ff and 85 C, at 1.08 V as well as 1.32 V, listed in signoff/pending.
+     - ``make crossings``, corner ff_hot_high, and the wake bench at ff_hot_bcs_bcs through ``signoff sim``.
    * - m6
      - A reference returned to vdd adds 0.3 to 0.6 uA to pd_current.
      - minor
@@ -274,3 +274,8 @@ The corner where S11 is highest (ff, 1.32 V, -40 C, bcs passives) became the loc
      - minor
      - Stated in the README and the datasheet, from the wake bench's seq_off_current_ua.
      - The wake bench prints seq_off_current_ua at every corner.
+   * - V7
+     - Coils keeping a Q of 10 near 12.6 GHz take k below 1 at fast_cold, and the datasheet gave only the in-band Q.
+     - minor
+     - The datasheet gives the model's Q above the band, which the Rollett rows rely on.
+     - sparam bench (design notes).

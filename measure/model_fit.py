@@ -23,11 +23,14 @@ def taylor(sweep, values, span, degree=5):
         raise FitError(f"{numpy.count_nonzero(kept)} points within +-{span:g} V, too few for a degree-{degree} fit")
     if sweep[kept].min() > -0.9 * span or sweep[kept].max() < 0.9 * span:
         raise FitError(f"the sweep does not cover +-{span:g} V")
+    # Judge a flat transfer on the data, because the fitted value at zero
+    # can differ from a constant by an ulp with some BLAS kernels.
+    if numpy.ptp(values[kept]) == 0:
+        raise FitError("the transfer does not move over the sweep")
+
     coefficients = numpy.polynomial.polynomial.polyfit(sweep[kept], values[kept], degree)
     fitted = numpy.polynomial.polynomial.polyval(sweep[kept], coefficients)
     scale = numpy.max(numpy.abs(values[kept] - coefficients[0]))
-    if scale == 0:
-        raise FitError("the transfer does not move over the sweep")
     residual = numpy.max(numpy.abs(fitted - values[kept])) / scale
     if residual > 1e-3:
         raise FitError(f"the polynomial leaves a residual of {residual:.2g} of the swing")

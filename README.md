@@ -188,8 +188,8 @@ The figures below come from the CI run of 8ef8963 above, with the core and the b
 | slow_hot_high_res | -15.90 | -15.59 | 15.93 | 15.64 | 4.0 |
 
 Both stretch rows are still missed at every corner, by 5.8 to 7.6 dB for the 2.4 GHz blocker and by 0.6 to 2.7 dB for the 5.6 GHz blocker, and stand in signoff/pending.
-`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. In the last run (commit 2011463, core and buffer extracted, routed sequencer) every row is met at every crossing but power, which the specification judges at tt alone (18.15 mW at ff, 1.32 V, 85 C). The thinnest margins there are the lowest gain at 15.07 dB (ss, 1.08 V, 85 C, low-resistance passives), S11 at -8.59 dB (ss, 1.32 V, -40 C), the noise figure at 4.80 dB (the same slow, hot corner) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.56 to 88.85 ns, gain error at most 0.335 dB). At ff, 1.32 V, 85 C the vdd current in power-down is 1.31 uA, over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. That crossing is not mended and stands in signoff/pending.
-What is still open is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the power-down current at ff, 1.32 V, 85 C, the planted buffer-feed fault that the iip3 row no longer catches and the circuit fault that should move a figure of the model, the model's IIP3 across the band against its stretch row, the blocker aims, and gb's error at ready.
+`make crossings` runs the ac, noise, sparam and tone benches at eight crossings of the specification's ranges and the wake bench at three more, through `signoff sim` on signoff/crossings.toml, and writes doc/crossings.rst from signoff's values and row verdicts. In the last run (commit 2011463, core and buffer extracted, routed sequencer) every row is met at every crossing but power, which the specification judges at tt alone (18.15 mW at ff, 1.32 V, 85 C), and the vdd current in power-down below. The thinnest margins there are the lowest gain at 15.07 dB (ss, 1.08 V, 85 C, low-resistance passives), S11 at -8.59 dB (ss, 1.32 V, -40 C), the noise figure at 4.80 dB (the same slow, hot corner) and 124 mV of vds over vdsat at ff, 1.08 V, 85 C. The wake rows are met with the supplies 0.24 V apart either way (ready 88.56 to 88.85 ns, gain error at most 0.335 dB). At ff and 85 C, at 1.08 V as well as 1.32 V, the vdd current in power-down is over the 1 uA that the specification's limit sets at the locked corners, mostly the subthreshold leakage of the RF devices. It is 1.31 uA at 1.32 V in that run, and the 1.08 V case comes from the wake bench run alone at ff_hot_bcs_bcs (`signoff sim signoff/crossings.toml wake`, commit 4b06f3e). The miss is not mended and stands in signoff/pending.
+What is still open is listed in signoff/pending, which `make check` prints: the plain PMOS mirrors where the specification asks for wide-swing cascodes, the power-down current at ff and 85 C, at 1.08 V as well as 1.32 V, the planted buffer-feed fault that the iip3 row no longer catches and the circuit fault that should move a figure of the model, the model's IIP3 across the band against its stretch row, the blocker aims, and gb's error at ready.
 
 ![Gain, S11 and noise figure at the five corners](doc/response.png)
 
